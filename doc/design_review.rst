@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was built, against the specification and the locked limits
+only. Each finding below came with a failing case. Serious findings changed the plan, minor ones a
+bench or a budget. A second set of cases, found later by reading the plan and the specification,
+is in the second table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The kit's sf section has the fast NMOS and slow PMOS and fs the reverse, the opposite of its
+       header. The first corners put writes at the easiest skew and had no slow-NMOS cold corner.
+     - serious
+     - Corners renamed: sf_hot (1.62 V, 105 C) for read stability, fs_cold (1.62 V, -40 C) for
+       writes, read current and split.
+     - Locked corners; tests/corner_skew.test checks the skew in every section the corners use.
+   * - 2
+     - Registers on clk_g put the address on the decoder after wl_en at ss, so a write opens the
+       previous row with the bit lines driven.
+     - serious
+     - Registers on the free-running clk with ce as load enable. wl_en is launched from a replica
+       flip-flop clocked by clk_g, through a copy of the predecode gate.
+     - Rows address_margin and data_margin (access bench) at every corner; function and no_upset.
+   * - 3
+     - A synchronous reset on registers clocked by clk_g never sees an edge while the gate is
+       closed, so the registers stay unknown.
+     - serious
+     - Registers on clk, reset with priority over ce. The clock gate takes ce and rst_n.
+     - logic_reset (pending, the logic bench is not built yet).
+   * - 4
+     - A latch set by the level of clk_g restarts while a long clock pulse is high.
+     - serious
+     - The access latch is an edge-triggered flip-flop (D tied high, clocked by clk_g) that the end
+       of the chain clears.
+     - Timing bench rows at 10%, 50% and 90% duty and with the clock stopped high.
+   * - 5
+     - Sixteen tail gates on each bit line raise its capacitance to 40 to 66 fF and the write
+       energy to 4.6 to 6.6 pJ.
+     - serious
+     - Longer access device for the read ratio instead of wider tails. Energy rebudgeted at 5.2 pJ.
+     - write_energy at tt.
+   * - 6
+     - The kit scales NMOS mismatch by a geometry factor, 55 mV at 0.42/0.15, which leaves the read
+       SNM at 73 to 95 mV.
+     - serious
+     - Sigma from the kit's expression. Access device 0.42/0.3 (25 mV).
+     - read_snm, 30 samples at every corner at 1.62 V.
+   * - 7
+     - With inputs at vdd the StrongARM's first-phase gain is near 1, so small latch devices give 13
+       to 16 mV of offset.
+     - serious
+     - Larger input and latch pairs, tail sized for about 0.5 V of input overdrive.
+     - sense_offset, 30 samples at every corner.
+   * - 8
+     - ngspice caps its step at TSTEP. The function bench could take 40 to 85 minutes a corner.
+     - serious
+     - TSTEP of 100 ps, PWL inputs through a source resistance, no planted fault on the function
+       bench.
+     - CPU time of the function bench in doc/design_notes.rst.
+   * - 9
+     - With ascending rows the first read of the second pattern expects the word that dout already
+       holds, so a missing read is not seen.
+     - minor
+     - Second-pattern reads in the order 1 0 3 2 ..., and a read with no sae pulse counts 16 errors.
+     - function bench.
+   * - 10
+     - A write bench that keeps the bit line low after the word line falls reads settled_pct high.
+     - minor
+     - The write bench releases and precharges as the macro does.
+     - write bench.
+   * - 11
+     - The far column sees its word line last.
+     - minor
+     - split_mv is the smallest over the 16 columns.
+     - access bench.
+   * - 12
+     - A wide tail does not hold a floating node. Pull-up leakage wins and the node drifts about
+       1 mV/ns at ff.
+     - minor
+     - The hold bench loads the value whose tail is cut and prints the drift.
+     - hold_low_bitline.
+   * - 13
+     - Standby leakage was not budgeted by device.
+     - minor
+     - hvt pull-ups, 7.8 nA a cell.
+     - standby_leakage.
+   * - 14
+     - A sample whose smaller lobe vanishes could report the other lobe.
+     - minor
+     - A vanished lobe gives a negative SNM.
+     - snm bench.
+   * - 15
+     - A failed operating point leaves latches metastable.
+     - minor
+     - Every cell and latch starts from an .ic.
+     - Every bench.
+   * - 16
+     - The bit line stays low 2.5 to 3.7 ns in a write at ss.
+     - minor
+     - Budget of 4 ns.
+     - Timing bench.
+   * - 17
+     - At ff the read swing exceeds 0.6 V when the word line closes.
+     - minor
+     - The word line falls at sae; the swing is counted in the read energy.
+     - Timing bench.
+   * - 18
+     - The write pulse must be sized where the flip is slowest.
+     - minor
+     - Pulse at least twice the worst flip at fs_cold.
+     - Row write_pulse_ratio.
+   * - 19
+     - Clock gate and register delays were 0.2 to 0.4 ns optimistic.
+     - minor
+     - Delays from the kit's Liberty.
+     - read_access.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A checkerboard has two distinct words, so a dead address bit or two swapped data bits of the
+       same parity pass the function rows while half the array is never used.
+     - serious
+     - Every cell of the addressed row is checked at the end of each write cycle and counted as an
+       error if it does not hold its bit. The energy bench checks its random words the same way.
+     - function and energy benches; energy_write_check.
+   * - S2
+     - The margins before wl_en and wen are measured on the synthesised logic netlist, not the
+       routed one, so routing skew on addr_q could open a word line early.
+     - serious
+     - The benches are to take the routed netlist once the logic goes through the flow, and the
+       flow is to bound the arrival of addr_q, din_q and we_q against clk_g.
+     - Not built yet, listed in signoff/pending.
+   * - S3
+     - No row ties the macro's own write pulse to the flip time with mismatch.
+     - serious
+     - A row for the macro's word-line width over the worst flip time with mismatch, at least 2.
+     - write_pulse_ratio.
+   * - S4
+     - The replica register can power up set and hold a word line open with the precharge on.
+     - serious
+     - The access flip-flop is cleared while rst_n and its registered copy are low, and it clears
+       itself through its own chain.
+     - Timing bench start from the opposite states.

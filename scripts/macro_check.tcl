@@ -1,0 +1,265 @@
+#!/usr/bin/env tclsh
+# Figures of the whole-macro benches from the samples.txt that their decks write.
+# Usage: tclsh scripts/macro_check.tcl function|access|energy [SAMPLES]
+# SAMPLES defaults to $SIGNOFF_DIR/samples.txt. Any missing or garbled line is an error (exit 1).
+
+proc fail {message} {
+    puts stderr "macro_check: $message"
+    exit 1
+}
+
+proc number {text} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text] || [string match -nocase *inf* $text]} {
+        fail "not a number: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+proc integer {text} {
+    if {![string is integer -strict $text]} {
+        fail "not an integer: '$text'"
+    }
+    return [expr {int($text)}]
+}
+
+# lines by their first word; ngspice's echo may quote a line
+proc read_samples {file} {
+    if {![file readable $file]} {
+        fail "no samples file $file"
+    }
+    set handle [open $file]
+    set lines [dict create]
+    while {[gets $handle line] >= 0} {
+        set line [string trim [string trim $line] \"]
+        if {$line eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        dict lappend lines [lindex $words 0] [lrange $words 1 end]
+    }
+    close $handle
+    return $lines
+}
+
+proc lines_of {samples kind} {
+    if {![dict exists $samples $kind]} {
+        fail "no '$kind' line"
+    }
+    return [dict get $samples $kind]
+}
+
+proc supply {samples} {
+    set lines [lines_of $samples supply]
+    if {[llength $lines] != 1 || [llength [lindex $lines 0]] != 1} {
+        fail "one supply value expected"
+    }
+    set value [number [lindex $lines 0 0]]
+    if {$value <= 0} {
+        fail "supply of $value V"
+    }
+    return $value
+}
+
+proc numbers {words count what} {
+    if {[llength $words] != $count} {
+        fail "$what has [llength $words] values, $count expected"
+    }
+    set values {}
+    foreach word $words {
+        lappend values [number $word]
+    }
+    return $values
+}
+
+proc bit {word c} {
+    return [expr {($word >> $c) & 1}]
+}
+
+# errors: read bits that differ from the stored word (16 for a read without an sae pulse) and bits
+# of the written row that do not hold their new value at the end of the write cycle.
+# upsets: cells that changed state across a cycle that did not write their row.
+proc check_function {samples} {
+    set half [expr {[supply $samples] / 2}]
+
+    set contents [lrepeat 16 {}]
+    foreach words [lines_of $samples initial] {
+        lassign $words row word
+        set row [integer $row]
+        if {$row < 0 || $row > 15} { fail "initial row $row" }
+        lset contents $row [integer $word]
+    }
+    if {[lsearch -exact $contents {}] >= 0} {
+        fail "initial contents of row [lsearch -exact $contents {}] missing"
+    }
+
+    set cycles {}
+    foreach words [lines_of $samples cycle] {
+        if {[llength $words] != 4} { fail "cycle line '$words'" }
+        lassign $words k op addr din
+        if {[integer $k] != [llength $cycles]} { fail "cycle $k out of order" }
+        if {$op ni {idle read write}} { fail "cycle $k does '$op'" }
+        set addr [integer $addr]
+        if {$addr < 0 || $addr > 15} { fail "cycle $k address $addr" }
+        lappend cycles [list $op $addr [integer $din]]
+    }
+    set points [expr {[llength $cycles] + 1}]
+
+    set state [dict create]
+    foreach words [lines_of $samples cell] {
+        set row [integer [lindex $words 0]]
+        set column [integer [lindex $words 1]]
+        set values {}
+        foreach value [numbers [lrange $words 2 end] $points "cell $row $column"] {
+            lappend values [expr {$value > $half}]
+        }
+        dict set state $row,$column $values
+    }
+    if {[dict size $state] != 256} {
+        fail "[dict size $state] cells sampled, 256 expected"
+    }
+
+    set dout [dict create]
+    foreach words [lines_of $samples dout] {
+        set column [integer [lindex $words 0]]
+        set values {}
+        foreach value [numbers [lrange $words 1 end] $points "dout $column"] {
+            lappend values [expr {$value > $half}]
+        }
+        dict set dout $column $values
+    }
+    if {[dict size $dout] != 16} {
+        fail "[dict size $dout] outputs sampled, 16 expected"
+    }
+    set sae [numbers [lindex [lines_of $samples sae] 0] $points "sae"]
+
+    set read_errors 0
+    set write_errors 0
+    set k 0
+    foreach cycle $cycles {
+        lassign $cycle op addr din
+        set point [expr {$k + 1}]
+        if {$op eq "write"} {
+            for {set c 0} {$c < 16} {incr c} {
+                if {[lindex [dict get $state $addr,$c] $point] != [bit $din $c]} {
+                    incr write_errors
+                }
+            }
+            lset contents $addr $din
+        } elseif {$op eq "read"} {
+            if {[lindex $sae $point] <= $half} {
+                incr read_errors 16
+            } else {
+                for {set c 0} {$c < 16} {incr c} {
+                    if {[lindex [dict get $dout $c] $point] != [bit [lindex $contents $addr] $c]} {
+                        incr read_errors
+                    }
+                }
+            }
+        }
+        incr k
+    }
+
+    set upsets 0
+    dict for {cell values} $state {
+        set row [lindex [split $cell ,] 0]
+        for {set point 1} {$point < $points} {incr point} {
+            lassign [lindex $cycles [expr {$point - 1}]] op addr
+            if {$op eq "write" && $addr == $row} continue
+            if {[lindex $values $point] != [lindex $values [expr {$point - 1}]]} {
+                incr upsets
+                break
+            }
+        }
+    }
+
+    puts "read_errors = $read_errors"
+    puts "write_errors = $write_errors"
+    puts "errors = [expr {$read_errors + $write_errors}]"
+    puts "upsets = $upsets"
+}
+
+# read_ns: slowest dout 50% crossing after the clock's 50% edge, over every measured read.
+# split_mv: smallest bit-line split at sae, signed so that a split the wrong way is negative.
+# addr_margin_ns and din_margin_ns: wl_en and wen rising after the last addr_q and din_q crossing.
+proc check_access {samples} {
+    supply $samples
+    set read_ns {}
+    foreach words [lines_of $samples read] {
+        lassign [numbers $words 18 "read line"] k clock
+        foreach t [lrange $words 2 end] {
+            set t [number $t]
+            if {$t < $clock} { fail "an output did not change in read cycle $k" }
+            lappend read_ns [expr {($t - $clock) * 1e9}]
+        }
+    }
+    set split_mv {}
+    foreach words [lines_of $samples split] {
+        if {[llength $words] != 18} { fail "split line has [llength $words] values, 18 expected" }
+        set word [integer [lindex $words 1]]
+        set c 0
+        foreach d [numbers [lrange $words 2 end] 16 "split"] {
+            lappend split_mv [expr {([bit $word $c] ? $d : -$d) * 1e3}]
+            incr c
+        }
+    }
+    set margins {}
+    foreach {kind count} {addr 4 din 16} {
+        set values {}
+        foreach words [lines_of $samples $kind] {
+            lassign [numbers $words [expr {$count + 3}] "$kind line"] k clock enable
+            set last $clock
+            foreach t [lrange $words 3 end] {
+                set t [number $t]
+                if {$t < $clock} { fail "a $kind bit did not change in cycle $k" }
+                set last [expr {max($last, $t)}]
+            }
+            if {$enable < $clock} { fail "no enable edge in cycle $k" }
+            lappend values [expr {($enable - $last) * 1e9}]
+        }
+        lappend margins [tcl::mathfunc::min {*}$values]
+    }
+    puts "read_ns = [format %.4f [tcl::mathfunc::max {*}$read_ns]]"
+    puts "split_mv = [format %.2f [tcl::mathfunc::min {*}$split_mv]]"
+    puts "addr_margin_ns = [format %.4f [lindex $margins 0]]"
+    puts "din_margin_ns = [format %.4f [lindex $margins 1]]"
+}
+
+# write_pj: mean supply energy of a write cycle. errors: bits of the written row that do not
+# hold their new value at the end of the cycle.
+proc check_energy {samples} {
+    set half [expr {[supply $samples] / 2}]
+    set energies {}
+    foreach words [lines_of $samples energy] {
+        lassign [numbers $words 2 "energy line"] k joules
+        if {$joules <= 0} { fail "energy of $joules J in cycle $k" }
+        lappend energies $joules
+    }
+    set errors 0
+    foreach words [lines_of $samples row] {
+        if {[llength $words] != 19} { fail "row line has [llength $words] values, 19 expected" }
+        set word [integer [lindex $words 2]]
+        set c 0
+        foreach value [numbers [lrange $words 3 end] 16 "row"] {
+            if {($value > $half) != [bit $word $c]} {
+                incr errors
+            }
+            incr c
+        }
+    }
+    set mean [expr {[tcl::mathop::+ {*}$energies] / [llength $energies]}]
+    puts "writes = [llength $energies]"
+    puts "write_pj = [format %.4f [expr {$mean * 1e12}]]"
+    puts "errors = $errors"
+}
+
+lassign $argv bench file
+if {$file eq ""} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        fail "no samples file given and SIGNOFF_DIR unset"
+    }
+    set file [file join $::env(SIGNOFF_DIR) samples.txt]
+}
+switch -- $bench {
+    function { check_function [read_samples $file] }
+    access   { check_access [read_samples $file] }
+    energy   { check_energy [read_samples $file] }
+    default  { fail "usage: macro_check.tcl function|access|energy \[SAMPLES\]" }
+}

@@ -1,0 +1,84 @@
+* timing_gen: self-timed access from the rising edge of clk_g, phases from a delay chain
+.subckt timing_gen clk_g we_q clear pre_n wl_en sae wen vdd vss
+
+* access latch
+* D tied high, so only a rising clk_g sets it and a clock held high cannot start a second access.
+* It is the same kind of register as the address and data registers, and clocked later by clk_g.
+Xreg clk_g vdd rst_b vss vss vdd vdd go sky130_fd_sc_hd__dfrtp_1
+
+* end of access or clear
+Xrst end clear vss vss vdd vdd rst_b sky130_fd_sc_hd__nor2_1
+
+* replica of the address inverter and low predecode gate, with their loads
+Xrip rep_b go vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xrin rep_b go vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xrl0p vdd rep_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+Xrl0n vss rep_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+Xrn0p rep vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+Xrn1p rep rep_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+Xrn0n rep vdd rep_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.176 pd=3.10 ps=1.54
+Xrn1n rep_s rep_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.176 as=0.365 pd=1.54 ps=3.10
+* four NOR2 inputs, as on a predecode line
+Xrl1p vdd rep vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xrl2p vdd rep vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xrl3p vdd rep vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xrl4p vdd rep vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xrl1n vss rep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xrl2n vss rep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xrl3n vss rep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xrl4n vss rep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* delay chain taps
+* The read word line is open from t_open to t_read, the write word line from t_open to t_write,
+* which gives about 1 ns at fs_cold for a write flip budgeted at 0.5 ns.
+* Xda after the replica holds the address margin above 0.2 ns and lets the driven bit line reach 0 first.
+Xda rep vss vss vdd vdd t_open sky130_fd_sc_hd__clkdlybuf4s25_1
+Xdr t_open vss vss vdd vdd t_read sky130_fd_sc_hd__clkdlybuf4s25_1
+Xds t_read vss vss vdd vdd t_sense sky130_fd_sc_hd__clkdlybuf4s25_1
+Xdw t_sense vss vss vdd vdd t_write sky130_fd_sc_hd__clkdlybuf4s50_1
+Xde t_write vss vss vdd vdd t_release sky130_fd_sc_hd__clkdlybuf4s50_1
+Xdx t_release vss vss vdd vdd end sky130_fd_sc_hd__clkdlybuf4s15_1
+
+* tap decode
+Xird we_q vss vss vdd vdd rd sky130_fd_sc_hd__inv_1
+Xiwr t_write vss vss vdd vdd t_write_n sky130_fd_sc_hd__inv_1
+Xirl t_release vss vss vdd vdd t_release_n sky130_fd_sc_hd__inv_1
+* read word line closes just after sae rises
+Xbrd t_read vss vss vdd vdd t_read_late sky130_fd_sc_hd__buf_1
+Xnrd t_read_late rd vss vss vdd vdd read_off_n sky130_fd_sc_hd__nand2_1
+
+* precharge release, 16 precharge blocks
+* clear also holds pre_n low, so a latch that powers up set cannot lift the precharge
+Xicl clear vss vss vdd vdd clear_n sky130_fd_sc_hd__inv_1
+Xpa pre_a go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xpb pre_a clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xpe pre_a go pre_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.118 pd=2.26 ps=1.12
+Xpf pre_s clear_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.118 as=0.244 pd=1.12 ps=2.26
+Xpc pre_n pre_a vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpd pre_n pre_a vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* word-line enable
+Xwg t_open read_off_n t_write_n vss vss vdd vdd wl_en_n sky130_fd_sc_hd__nand3_1
+Xwp wl_en wl_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xwn wl_en wl_en_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sense enable, 16 sense amplifiers
+Xsg t_sense rd t_write_n vss vss vdd vdd sae_n sky130_fd_sc_hd__nand3_1
+Xs1p sae_a sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xs1n sae_a sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xs2p sae_b sae_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xs2n sae_b sae_a vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.363 as=0.363 pd=3.08 ps=3.08
+Xs3p sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xs3n sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* write enable, 16 write drivers
+* launched from pre_n itself, so the drivers never pull against the precharge
+Xegp wen_n we_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xegq wen_n pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xegr wen_n t_release_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xegs wen_n pre_n wen_s1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=2.28
+Xegt wen_s1 we_q wen_s2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.28 as=0.28 pd=2.28 ps=2.28
+Xegu wen_s2 t_release_n vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.28 as=0.58 pd=2.28 ps=4.58
+Xedp wen wen_n vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xedn wen wen_n vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends timing_gen

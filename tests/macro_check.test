@@ -1,0 +1,194 @@
+# scripts/macro_check.tcl on made-up samples with known answers
+package require tcltest
+namespace import ::tcltest::*
+
+set script [file join [file dirname [info script]] .. scripts macro_check.tcl]
+
+proc run_check {bench text} {
+    set file [makeFile $text samples.txt]
+    set status [catch {exec tclsh $::script $bench $file 2>@1} output]
+    return [list $status $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        return "no $name"
+    }
+    return $value
+}
+
+# Function samples for a memory that does what it is told: cycles are idle, write row 2 with 0x1234,
+# read row 2, read row 1. Changes are applied through the dict `faults`.
+proc function_samples {{faults {}}} {
+    set cycles {{idle 0 0} {write 2 4660} {read 2 0} {read 1 0}}
+    set contents [lrepeat 16 0xFFFF]
+    set lines [list "supply 1.8"]
+    for {set r 0} {$r < 16} {incr r} { lappend lines "initial $r 65535" }
+    set k 0
+    foreach c $cycles { lappend lines "cycle $k [join $c]"; incr k }
+
+    # expected cell states and outputs at points 0 .. 4
+    set history [list $contents]
+    set dout_words {0}
+    foreach c $cycles {
+        lassign $c op addr din
+        if {$op eq "write"} { lset contents $addr $din }
+        lappend history $contents
+        lappend dout_words [expr {$op eq "read" ? [lindex $contents $addr] : [lindex $dout_words end]}]
+    }
+    for {set r 0} {$r < 16} {incr r} {
+        for {set c 0} {$c < 16} {incr c} {
+            set values {}
+            foreach point {0 1 2 3 4} {
+                set v [expr {(([lindex $history $point $r] >> $c) & 1) ? 1.8 : 0.0}]
+                if {[dict exists $faults cell,$r,$c,$point]} { set v [dict get $faults cell,$r,$c,$point] }
+                lappend values $v
+            }
+            lappend lines "cell $r $c [join $values]"
+        }
+    }
+    for {set c 0} {$c < 16} {incr c} {
+        set values {}
+        foreach point {0 1 2 3 4} {
+            set v [expr {(([lindex $dout_words $point] >> $c) & 1) ? 1.8 : 0.0}]
+            if {[dict exists $faults dout,$c,$point]} { set v [dict get $faults dout,$c,$point] }
+            lappend values $v
+        }
+        lappend lines "\"dout $c [join $values]\""
+    }
+    set sae {0 0 0 1.8 1.8}
+    if {[dict exists $faults sae]} { set sae [dict get $faults sae] }
+    lappend lines "sae [join $sae]"
+    if {[dict exists $faults drop]} {
+        set lines [lsearch -all -inline -not -glob $lines [dict get $faults drop]]
+    }
+    return [join $lines \n]
+}
+
+test function-clean {a correct memory has no error and no upset} -body {
+    lassign [run_check function [function_samples]] status output
+    list $status [figure $output errors] [figure $output upsets]
+} -result {0 0 0}
+
+test function-read-bit {one wrong output bit is one error} -body {
+    lassign [run_check function [function_samples {dout,5,3 0.3}]] status output
+    list [figure $output read_errors] [figure $output errors]
+} -result {1 1}
+
+test function-no-sae {a read without an sae pulse counts 16 errors} -body {
+    lassign [run_check function [function_samples {sae {0 0 0 0.2 1.8}}]] status output
+    figure $output read_errors
+} -result 16
+
+test function-write-bit {a bit of the written row that kept its old value is an error} -body {
+    lassign [run_check function [function_samples {cell,2,0,2 1.8 cell,2,0,3 1.8 cell,2,0,4 1.8}]] status output
+    list [figure $output write_errors] [figure $output upsets]
+} -result {1 0}
+
+test function-upset {a cell of another row that flips is an upset, once} -body {
+    lassign [run_check function [function_samples {cell,7,3,2 0.0 cell,7,3,3 0.0 cell,7,3,4 1.8}]] status output
+    figure $output upsets
+} -result 1
+
+test function-upset-in-reset {a cell that flips before the first access is an upset} -body {
+    lassign [run_check function [function_samples {cell,0,0,1 0.0 cell,0,0,2 0.0 cell,0,0,3 0.0 cell,0,0,4 0.0}]] status output
+    figure $output upsets
+} -result 1
+
+test function-missing-sae {no sae line fails} -body {
+    lassign [run_check function [function_samples {drop sae*}]] status output
+    list $status [string match *sae* $output]
+} -result {1 1}
+
+test function-garbled {a garbled value fails} -body {
+    lassign [run_check function [function_samples {cell,4,4,2 1.8x}]] status output
+    set status
+} -result 1
+
+test function-short-line {a cell line with a missing value fails} -body {
+    set text [string map {"cell 9 9 1.8 1.8 1.8 1.8 1.8" "cell 9 9 1.8 1.8 1.8 1.8"} [function_samples]]
+    lassign [run_check function $text] status output
+    set status
+} -result 1
+
+test function-missing-file {no samples file fails} -body {
+    set status [catch {exec tclsh $::script function /nonexistent/samples.txt 2>@1}]
+} -result 1
+
+# access: clock at 1 ns; reads whose slowest output is 2.5 ns and 2.0 ns after it
+proc access_samples {first second} {
+    set lines [list "supply 1.8"]
+    set late {}
+    set early {}
+    for {set c 0} {$c < 16} {incr c} {
+        lappend late [expr {$c == 7 ? 3.5e-9 : 3.0e-9}]
+        lappend early 2.9e-9
+    }
+    foreach {k times} [list 4 [set $first] 5 [set $second]] {
+        lappend lines "read $k 1e-9 [join $times]"
+    }
+    set splits {}
+    for {set c 0} {$c < 16} {incr c} { lappend splits [expr {$c % 2 ? 0.1 : -0.1}] }
+    lappend lines "split 4 43690 [join $splits]"
+    lset splits 3 0.065
+    lappend lines "split 5 43690 [join $splits]"
+    lappend lines "addr 2 1e-9 2.5e-9 2.0e-9 2.2e-9 2.1e-9 1.9e-9"
+    set din {}
+    for {set i 0} {$i < 16} {incr i} { lappend din 1.5e-9 }
+    lappend lines "din 2 1e-9 2.0e-9 [join $din]"
+    return [join $lines \n]
+}
+
+test access-known {slowest output, smallest split and margins} -body {
+    lassign [run_check access [access_samples late early]] status output
+    list [figure $output read_ns] [figure $output split_mv] [figure $output addr_margin_ns] [figure $output din_margin_ns]
+} -result {2.5000 65.00 0.3000 0.5000}
+
+test access-order {the slowest read is found in either order} -body {
+    lassign [run_check access [access_samples early late]] status output
+    figure $output read_ns
+} -result 2.5000
+
+test access-wrong-way {a split the wrong way is negative} -body {
+    set text [string map {"split 4 43690 -0.1 0.1" "split 4 43690 0.02 0.1"} [access_samples late early]]
+    lassign [run_check access $text] status output
+    figure $output split_mv
+} -result -20.00
+
+test access-no-edge {an output that never changed fails} -body {
+    set text [string map {"read 5 1e-9 2.9e-9" "read 5 1e-9 -1"} [access_samples late early]]
+    lassign [run_check access $text] status output
+    set status
+} -result 1
+
+test access-missing {no din line fails} -body {
+    set text [join [lsearch -all -inline -not -glob [split [access_samples late early] \n] din*] \n]
+    lassign [run_check access $text] status output
+    set status
+} -result 1
+
+proc energy_samples {first second} {
+    set ones {}
+    for {set c 0} {$c < 16} {incr c} { lappend ones 1.8 }
+    set lines [list "supply 1.8" "energy 2 $first" "energy 3 $second" "row 2 5 65535 [join $ones]"]
+    lset ones 0 0.1
+    lappend lines "row 3 6 65535 [join $ones]"
+    return [join $lines \n]
+}
+
+test energy-known {mean energy and a bit that was not written} -body {
+    lassign [run_check energy [energy_samples 1e-12 3e-12]] status output
+    list [figure $output write_pj] [figure $output errors]
+} -result {2.0000 1}
+
+test energy-order {the mean does not depend on order} -body {
+    lassign [run_check energy [energy_samples 3e-12 1e-12]] status output
+    figure $output write_pj
+} -result 2.0000
+
+test energy-garbled {a garbled energy fails} -body {
+    lassign [run_check energy [energy_samples 1e-12 nan]] status output
+    set status
+} -result 1
+
+cleanupTests

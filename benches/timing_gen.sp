@@ -72,7 +72,7 @@ Cbl bl 0 35f
 Cblb blb 0 35f
 Cout dout 0 10f
 .ic v(bl)={vdd} v(blb)={vdd} v(xrow5.q)=0 v(xrow5.qb)={vdd} v(xrow10.q)={vdd} v(xrow10.qb)=0
-.ic v(xsa.sl)=0 v(xsa.sr)={vdd} v(dout)=0
+.ic v(xsa.q)=0 v(xsa.qn)={vdd} v(dout)=0
 .ends slice
 
 * word-line load of a row without real cells: 32 access gates and 50 um of wire
@@ -175,6 +175,7 @@ run
 let h = vdd_c/2
 let n = length(time)
 let tt = time[1,n-1]
+echo "supply = $&vdd_c"
 
 * rising crossings of each counted line
 let wlsum = v(wl0)+v(wl1)+v(wl2)+v(wl3)+v(wl4)+v(wl5)+v(wl6)+v(wl7)+v(wl8)+v(wl9)+v(wl10)+v(wl11)+v(wl12)+v(wl13)+v(wl14)+v(wl15)
@@ -185,43 +186,26 @@ let re = (xe[1,n-1] - xe[0,n-2]) gt 0.5
 let rw = (xw[1,n-1] - xw[0,n-2]) gt 0.5
 let rp = (xp[1,n-1] - xp[0,n-2]) gt 0.5
 
-* one window per clk edge; the first edge comes while clear is high and must start nothing
+* rises per clk edge window, against the accesses expected there
+* the first edge comes while clear is high and must start nothing
 compose ws values 0 15e-9 25e-9 35e-9 45e-9 55e-9 65e-9 75e-9 115e-9
 compose wf values 15e-9 25e-9 35e-9 45e-9 55e-9 65e-9 75e-9 115e-9 125e-9
 compose wx values 0 1 1 1 1 1 1 1 1
-let missed = 0
-let extra = 0
+let edges = length(ws)
+echo "edges = $&edges"
 let k = 0
-while k < 9
+while k < edges
   let in = (tt ge ws[k]) * (tt lt wf[k])
   let ce = mean(re*in)*length(in)
   let cw = mean(rw*in)*length(in)
   let cp = mean(rp*in)*length(in)
-  let lo = ce
-  if cw < lo
-    let lo = cw
-  end
-  if cp < lo
-    let lo = cp
-  end
-  let hi = ce
-  if cw > hi
-    let hi = cw
-  end
-  if cp > hi
-    let hi = cp
-  end
-  if lo < wx[k]
-    let missed = missed + wx[k] - lo
-  end
-  if hi > wx[k]
-    let extra = extra + hi - wx[k]
-  end
-  echo "edge $&k: wl_en $&ce word lines $&cw pre_n $&cp"
+  let cx = wx[k]
+  echo "accesses_$&k = $&cx"
+  echo "rises_wl_en_$&k = $&ce"
+  echo "rises_wl_$&k = $&cw"
+  echo "rises_pre_n_$&k = $&cp"
   let k = k + 1
 end
-echo "missed = $&missed"
-echo "extra = $&extra"
 
 * write at 15 ns, row 5
 meas tran w_clk when v(clk)=h rise=1 td=15n
@@ -255,58 +239,11 @@ meas tran r_la2 when v(xdec.la_n2)=h fall=1 td=25n
 meas tran d_din when v(xc0.xwd.din_n)=h rise=1 td=35n
 meas tran d_wen when v(wen)=h rise=1 td=35n
 
-let pre_to_wlen_ns = (r_wlen - r_pre)*1e9
-let wen_to_wlen_ns = (w_wlen - w_wen)*1e9
-let bl_to_wl_ns = (w_wlr - w_bl)*1e9
-let read_wl_ns = (r_wlf - r_wlr)*1e9
-let write_wl_ns = (w_wlf - w_wlr)*1e9
-let wl_to_sae_ns = (r_sae - r_wlr)*1e9
-let sae_to_wl_ns = (r_wlf - r_sae)*1e9
-let sae_ns = (r_saef - r_sae)*1e9
-let wl_to_wen_ns = (w_wenf - w_wlf)*1e9
-let wen_to_pre_ns = (w_pref - w_wenf)*1e9
-let clk_to_wl_ns = (r_wlr - r_clk)*1e9
-let wlen_to_wl_ns = (r_wlr - r_wlen)*1e9
-let split_mv = (r_split - r_splitb)*1e3
-let restore_ns = (w_blr - w_clk)*1e9
-let access_ns = (w_rst - w_clk)*1e9
-let settle = r_a2
-if r_a3 > settle
-  let settle = r_a3
-end
-if r_la1 > settle
-  let settle = r_la1
-end
-if r_la2 > settle
-  let settle = r_la2
-end
-let addr_margin_ns = (r_wlen - settle)*1e9
-let data_margin_ns = (d_wen - d_din)*1e9
-echo "pre_to_wlen_ns = $&pre_to_wlen_ns"
-echo "wen_to_wlen_ns = $&wen_to_wlen_ns"
-echo "bl_to_wl_ns = $&bl_to_wl_ns"
-echo "read_wl_ns = $&read_wl_ns"
-echo "write_wl_ns = $&write_wl_ns"
-echo "wl_to_sae_ns = $&wl_to_sae_ns"
-echo "sae_to_wl_ns = $&sae_to_wl_ns"
-echo "sae_ns = $&sae_ns"
-echo "wl_to_wen_ns = $&wl_to_wen_ns"
-echo "wen_to_pre_ns = $&wen_to_pre_ns"
-echo "clk_to_wl_ns = $&clk_to_wl_ns"
-echo "wlen_to_wl_ns = $&wlen_to_wl_ns"
-echo "split_mv = $&split_mv"
-echo "restore_ns = $&restore_ns"
-echo "access_ns = $&access_ns"
-echo "addr_margin_ns = $&addr_margin_ns"
-echo "data_margin_ns = $&data_margin_ns"
-
-* read data: row 10 holds 1 at 25 ns, row 5 holds 1 at 45 ns, then 0 at 65 and 75 ns
-meas tran q25 find v(dout0) at=33n
-meas tran q45 find v(dout0) at=53n
-meas tran q65 find v(dout15) at=73n
-meas tran q75 find v(dout15) at=85n
-let read_errors = (q25 lt h) + (q45 lt h) + (q65 gt h) + (q75 gt h)
-echo "read_errors = $&read_errors"
+* read data as read_BIT_EDGE: row 10 holds 1 at 25 ns, row 5 holds 1 at 45 ns, then 0 at 65 and 75 ns
+meas tran read_1_25 find v(dout0) at=33n
+meas tran read_1_45 find v(dout0) at=53n
+meas tran read_0_65 find v(dout15) at=73n
+meas tran read_0_75 find v(dout15) at=85n
 
 * start-up with clear low, once from each pair of opposite states; each must idle with no word line left high
 alterparam clr0=0
@@ -321,25 +258,33 @@ let rw = (xw[1,n-1] - xw[0,n-2]) gt 0.5
 let p1 = mean(rw)*length(rw)
 let go0 = v(xtg.go)[0]
 echo "set start: latch $&go0 V"
-let b1 = (v(xtg.go)[n-1] gt h) + (v(wl_en)[n-1] gt h) + (wlsum[n-1] gt h) + (v(sae)[n-1] gt h)
-let b1 = b1 + (v(wen)[n-1] gt h) + (v(pre_n)[n-1] gt h) + (v(xtg.rst_b)[n-1] lt h)
+let idle_set_go = v(xtg.go)[n-1]
+let idle_set_wl_en = v(wl_en)[n-1]
+let idle_set_wl = wlsum[n-1]
+let idle_set_sae = v(sae)[n-1]
+let idle_set_wen = v(wen)[n-1]
+let idle_set_pre_n = v(pre_n)[n-1]
+let idle_set_rst_b = v(xtg.rst_b)[n-1]
+print idle_set_go idle_set_wl_en idle_set_wl idle_set_sae idle_set_wen idle_set_pre_n idle_set_rst_b
 set pulses_run = "$&p1"
-set stuck_run = "$&b1"
 
 alterparam latch0=0
 alterparam chain0=1
 reset
 tran 50p 14n
-let h = vdd_c/2
 let n = length(time)
 let wlsum = v(wl0)+v(wl1)+v(wl2)+v(wl3)+v(wl4)+v(wl5)+v(wl6)+v(wl7)+v(wl8)+v(wl9)+v(wl10)+v(wl11)+v(wl12)+v(wl13)+v(wl14)+v(wl15)
 let go0 = v(xtg.go)[0]
 let rst0 = v(xtg.rst_b)[0]
 echo "opposite start: latch $&go0 V, latch reset $&rst0 V"
-let b2 = (v(xtg.go)[n-1] gt h) + (v(wl_en)[n-1] gt h) + (wlsum[n-1] gt h) + (v(sae)[n-1] gt h)
-let b2 = b2 + (v(wen)[n-1] gt h) + (v(pre_n)[n-1] gt h) + (v(xtg.rst_b)[n-1] lt h)
-let startup_stuck = b2 + $stuck_run
+let idle_opposite_go = v(xtg.go)[n-1]
+let idle_opposite_wl_en = v(wl_en)[n-1]
+let idle_opposite_wl = wlsum[n-1]
+let idle_opposite_sae = v(sae)[n-1]
+let idle_opposite_wen = v(wen)[n-1]
+let idle_opposite_pre_n = v(pre_n)[n-1]
+let idle_opposite_rst_b = v(xtg.rst_b)[n-1]
+print idle_opposite_go idle_opposite_wl_en idle_opposite_wl idle_opposite_sae idle_opposite_wen idle_opposite_pre_n idle_opposite_rst_b
 echo "startup_pulses = $pulses_run"
-echo "startup_stuck = $&startup_stuck"
 .endc
 .end

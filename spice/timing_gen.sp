@@ -63,7 +63,9 @@ Xwp wl_en wl_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 p
 Xwn wl_en wl_en_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sense enable, 16 sense amplifiers
-Xsg t_sense rd t_write_n vss vss vdd vdd sae_n sky130_fd_sc_hd__nand3_1
+* sae stays high to t_release, two delay cells, so the output latch has taken the result
+* before the StrongARM resets at every corner
+Xsg t_sense rd t_release_n vss vss vdd vdd sae_n sky130_fd_sc_hd__nand3_1
 Xs1p sae_a sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs1n sae_a sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xs2p sae_b sae_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58

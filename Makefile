@@ -4,7 +4,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/sram16x16_ctrl.sp spice/sram16x16.sp benches/function.sp benches/access.sp benches/energy.sp
 
-.PHONY: all netlists demo test unit signoff clean
+.PHONY: all netlists demo test unit signoff plots clean
 
 all: netlists
 
@@ -37,3 +37,10 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# datasheet plots (needs gnuplot, for example Debian's gnuplot-nox)
+plots: netlists
+	signoff sim signoff/sram16x16.toml snm --corner sf_hot --samples 0 --out build/plots/snm
+	signoff sim signoff/sram16x16.toml access --corner tt --out build/plots/access
+	signoff sim signoff/sram16x16.toml write --corner fs_cold --samples 0 --out build/plots/write
+	gnuplot -e "dir='build/plots'" doc/plots/plots.gp

@@ -25,6 +25,7 @@ dc vforce_q 0 $&supply 2m
 set first = $curplot
 let q_a = v(xc.q)
 let qb_a = v(xc.qb)
+wrdata butterfly_q.dat q_a qb_a
 
 * qb forced, q read
 alter rforce_q = 1e15
@@ -32,6 +33,7 @@ alter rforce_qb = 1
 dc vforce_qb 0 $&supply 2m
 let q_b = v(xc.q)
 let qb_b = v(xc.qb)
+wrdata butterfly_qb.dat q_b qb_b
 let q_a = {$first}.q_a
 let qb_a = {$first}.qb_a
 

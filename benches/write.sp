@@ -94,6 +94,8 @@ save wl0 bl blb pre_n xcol.xcell0.q xcol.xcell0.qb
 + xcol.xcell13.q xcol.xcell13.qb xcol.xcell14.q xcol.xcell14.qb xcol.xcell15.q xcol.xcell15.qb
 tran 5p $&stop 0 10p
 
+wrdata write.dat v(wl0) v(xcol.xcell0.q) v(xcol.xcell0.qb) v(bl) v(blb)
+
 let half = supply / 2
 let low10 = supply / 10
 let high90 = 0.9 * supply

@@ -3,14 +3,15 @@ Design notes
 
 These notes keep what we learned while building the macro: the facts that sized it, each design
 failure with its cause and fix, every attempt on a missed row, and the CPU time of the benches.
-Every figure comes from the schematic unless it says otherwise, and names the bench and corner.
+Every figure comes from the schematic and names the bench and corner that made it. None comes
+from a model or an extracted layout yet.
 
 Corner skew of the kit
 ----------------------
 
 The kit's corner sections are skewed the other way from what the library header says. A 1/0.15
-device at 1.8 V and 27 C gives these drain currents (tests/corner_skew.test checks them within 2%
-on every run of the tests):
+device at 1.8 V and 27 C gives these drain currents, and tests/corner_skew.test checks them within
+2% on every run of the tests:
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,218 @@ on every run of the tests):
      - 438
      - 207
 
-So sf has the fast NMOS and slow PMOS, and fs the reverse. The read-stability corner is sf_hot
-(weak pull-ups against strong access devices do not matter much, but strong pull-downs are offset
-by a strong access device and the heat) and the write corner is fs_cold, where the slow access
-device fights a fast pull-up.
+So sf has the fast NMOS and slow PMOS, and fs the reverse. The read-stability corner is sf_hot,
+where a weak pull-up and a strong access device pull the inverter trip point and the disturbed low
+node toward each other. The write corner is fs_cold, where a slow access device has to beat a fast
+pull-up.
+
+Sizing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Reason
+   * - bitcell
+     - pull-ups pfet_01v8_hvt 0.42/0.15, pull-downs and tails 0.84/0.15, access 0.42/0.3
+     - Pull-down plus tail against the long access device gives a read ratio of 2. The long access
+       device has 25 mV sigma Vt instead of 55 mV. hvt pull-ups set the standby leakage.
+   * - precharge
+     - pull-ups 1.0/0.15, equaliser 0.42/0.15
+     - restore of a written bit line in about 0.8 ns at ss
+   * - write_driver
+     - 2.0/0.15 stacks, 0.42/0.15 cross-coupled keeper, hvt data inverter
+     - the driven bit line reaches 10% at least 0.15 ns ahead of the word line
+   * - row_decoder
+     - NAND2 and NAND3 predecode, NOR2 with a 3 um series PMOS stack, 2/1 and 4/2 driver
+     - wl_en to the word line 0.33 ns at ss (budget 0.55 ns)
+   * - timing_gen
+     - kit flip-flop as access latch, transistor replica of the address inverter and predecoder,
+       kit delay cells for the taps
+     - the replica holds wl_en at least 0.4 ns behind the settled address at every corner
+
+Bit-line capacitance is 42 fF at fs_cold and 40 fF at tt (one column, measured by a ramp with the
+column idle), and one cell's read current into a precharged bit line is 76 uA at fs_cold and 97 uA
+at tt.
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The write driver leaked about 100 nA a column at ff in standby.
+     - Its data inverter had a regular-Vt PMOS, off with full Vds while din rests high.
+     - The PMOS is hvt.
+   * - The hold bench read zero drift on the floating node.
+     - Its window opened while bl was still falling, and the fall couples qb about 69 mV below vss.
+     - The window opens 0.5 ns after bl settles. The drift is then 0.7 mV over 9.5 ns at ff.
+   * - A DC sweep that forced a latch node through a few hundred ohms snapped near the metastable
+       point.
+     - The forcing resistor formed a loop with the latch.
+     - The snm bench forces each node through 1 ohm while it is swept and 1e15 ohm otherwise.
+   * - The sense amplifier's offset followed the previously read word (36.6 mV at tt).
+     - xl and xr drove the output latch directly, and the side whose latch output had to move saw
+       its Miller charge.
+     - Inverters isolate xl and xr from the output latch.
+   * - Both output-latch drivers fired at fs_cold, with a 24 mV mean offset.
+     - Regeneration was slow, so xl and xr sat together near 0.8 V.
+     - See the sense amplifier attempts below.
+   * - The driven bit line reached 10% only 0.06 ns ahead of the word line at tt.
+     - The wen path was slow and t_open too early.
+     - A single NAND3 and one 6/3 inverter for wen, and a longer first delay cell.
+   * - The word line fell 34 ps before sae rose at tt.
+     - The read-off tap was too early.
+     - A buffer on the read-off tap. The word line now falls 22 to 40 ps after sae.
+   * - A pre_n pulse came out with the latch powered up set and clear high.
+     - pre_n followed the latch alone.
+     - pre_n is gated by clear.
+   * - dout did not change in the macro's reads with the second sense amplifier.
+     - sae lasted 0.42 ns at tt, less than the time its output latch needs.
+     - sae now falls at t_release, two delay cells after t_sense.
+   * - The access bench's split measure failed.
+     - ngspice's control-mode meas does not take a differential v(a,b) of saved vectors.
+     - The deck forms bl minus blb as a vector first.
+   * - The first function run read a checkerboard word that dout already held.
+     - The .ic of the output latches named the wrong nodes, so dout started on the first word.
+     - Every bench sets the output latch through its nodes q and qn.
+   * - The function bench took 23 minutes at tt.
+     - ngspice's default sparse solver.
+     - KLU, which is about twice as fast on the whole macro (13 minutes at tt).
+   * - Yosys mapped the enable muxes to low-power isolation cells.
+     - abc chose lpflow cells from the Liberty file.
+     - The synthesis script marks lpflow and probe cells as dont_use.
+
+Missed rows
+-----------
+
+standby_leakage (stretch, 2 uA at ff)
+  Attempt 1: the first write driver, 6.17 uA (leakage bench, ff). Per column at ff, the 16 cells
+  drew 2.4 nA, the write driver about 38 nA and the sense amplifier about 350 nA. Attempt 2: hvt
+  data inverter in the write driver, 5.57 uA. Nearly all of the rest is the sense amplifier.
+
+CPU time
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+   * - function, four cycles (two reset, two writes), tt, default solver
+     - 2 min 24 s
+   * - the same with KLU
+     - 1 min 42 s
+   * - function, whole run (66 cycles), tt, default solver
+     - 23 min 13 s
+   * - function, whole run, tt, KLU
+     - 13 min
+
+Crossing corners
+----------------
+
+Each block's shortest bench was run once, outside CI, at the crossings that the supply and
+temperature ranges allow beyond the five locked corners, with `signoff sim ... --at temp=T --at
+vdd=V`. The write and snm benches ran 30 mismatch samples, the others none. The offset bench was
+not run at the crossings (the sense amplifier was being redesigned), nor were the whole-macro
+benches (function, access, energy), which are too long for this sweep. The timing bench ran on a
+copy whose output-latch .ic named the sense amplifier's current nodes, the fix that the committed
+deck has since taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature, supply
+     - snm mean - 3 sigma (mV)
+     - write flip, worst (ns)
+     - write_pulse ratio
+     - hold upsets, drift (mV)
+     - leakage (uA)
+     - timing, thinnest margin
+   * - ss, 105 C, 1.62 V
+     - 307.2
+     - 0.322
+     - 4.17
+     - 0, 0.11
+     - 0.09
+     - sae_to_wl 0.047 ns
+   * - ss, -40 C, 1.98 V
+     - 394.8 (at 1.98 V)
+     - 0.200
+     - 4.37
+     - 0, 0.03
+     - not run
+     - sae_to_wl 0.018 ns
+   * - ff, -40 C, 1.98 V
+     - 357.4 (at 1.98 V)
+     - 0.140
+     - 4.76
+     - 0, 0.12
+     - not run
+     - wen_to_pre 0.106 ns, sae_to_wl 0.013 ns
+   * - ff, 105 C, 1.62 V
+     - 292.4
+     - 0.210
+     - 4.64
+     - 0, 0.60
+     - 2.92 (misses the 2 uA stretch limit)
+     - sae_to_wl 0.047 ns
+   * - ff, -40 C, 1.62 V
+     - 321.1
+     - 0.200
+     - 5.14
+     - 0, 0.005
+     - not run
+     - sae_to_wl 0.015 ns
+   * - sf, -40 C, 1.62 V
+     - 254.5
+     - 0.290
+     - 3.42
+     - 0, 0.03
+     - not run
+     - sae_to_wl 0.006 ns
+   * - sf, 105 C, 1.98 V
+     - 265.3 (at 1.98 V)
+     - 0.185
+     - 4.28
+     - 0, 1.04
+     - 0.32
+     - sae_to_wl 0.020 ns
+   * - fs, 105 C, 1.62 V
+     - 347.5
+     - 0.267
+     - 4.13
+     - 0, 0.25
+     - 1.45
+     - sae_to_wl 0.048 ns
+   * - fs, -40 C, 1.98 V
+     - 432.5 (at 1.98 V)
+     - 0.164
+     - 4.37
+     - 0, 0.02
+     - not run
+     - sae_to_wl 0.039 ns
+   * - tt, -40 C, 1.8 V
+     - 324.6 (at 1.62 V)
+     - 0.196
+     - 4.69
+     - 0, 0.01
+     - not run
+     - sae_to_wl 0.016 ns
+   * - tt, 105 C, 1.8 V
+     - 301.7 (at 1.62 V)
+     - 0.214
+     - 4.25
+     - 0, 0.28
+     - 0.66
+     - sae_to_wl 0.030 ns
+
+Every row held at every crossing but the stretch leakage row. The thinnest timing margin is the
+word line falling only 6 ps after sae at sf, -40 C. No row bounds that gap from above, and a word
+line that falls at sae cannot hurt the read, but the gap should grow before the layout adds wire
+delay to the word line.

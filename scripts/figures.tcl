@@ -7,32 +7,8 @@
 # Patterns are glob patterns on item names. The log is $SIGNOFF_DIR/run.log, or FIGURES_LOG.
 # A rule that matches no item, or an item that is not a number, is an error (exit 1).
 
-proc fail {message} {
-    puts stderr "figures: $message"
-    exit 1
-}
-
-proc read_items {file} {
-    if {![file readable $file]} {
-        fail "no log $file"
-    }
-    set handle [open $file]
-    set items [dict create]
-    while {[gets $handle line] >= 0} {
-        if {[regexp {^\s*"?([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+?)"?\s*$} $line -> name value]} {
-            dict set items [string tolower $name] $value
-        }
-    }
-    close $handle
-    return $items
-}
-
-proc number {name value} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-        fail "$name is not a number: '$value'"
-    }
-    return [expr {double($value)}]
-}
+set tool figures
+source [file join [file dirname [info script]] items.tcl]
 
 proc matching {items patterns} {
     set values {}
@@ -40,7 +16,7 @@ proc matching {items patterns} {
         set found 0
         dict for {name value} $items {
             if {[string match [string tolower $pattern] $name]} {
-                lappend values [number $name $value]
+                lappend values [number $value $name]
                 incr found
             }
         }
@@ -60,8 +36,8 @@ proc flips {items prefix} {
         if {![dict exists $items ${prefix}_end_$key]} {
             fail "${prefix}_end_$key missing"
         }
-        set start [number $name $value]
-        set end [number ${prefix}_end_$key [dict get $items ${prefix}_end_$key]]
+        set start [number $value $name]
+        set end [number [dict get $items ${prefix}_end_$key] ${prefix}_end_$key]
         if {$start == 0 || $end == 0} {
             fail "$prefix $key sits at its trip point"
         }

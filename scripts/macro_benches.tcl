@@ -297,8 +297,9 @@ proc access_deck {file} {
     set inner {}
     for {set i 0} {$i < 4} {incr i} { lappend inner v(xdut.addr_q$i) }
     for {set i 0} {$i < 16} {incr i} { lappend inner v(xdut.din_q$i) }
-    puts $out "save v(clk) v(vdd) v(xdut.sae) v(xdut.wl_en) v(xdut.wen) [join [dout_nodes]] [join $bit_lines] [join $inner]"
+    puts $out "save v(clk) v(vdd) v(xdut.sae) v(xdut.wl_en) v(xdut.wen) v(xdut.wl5) v(xdut.wl10) [join [dout_nodes]] [join $bit_lines] [join $inner]"
     puts $out "run"
+    puts $out "wrdata read.dat v(clk) v(xdut.wl10) v(xdut.wl5) v(xdut.bl0) v(xdut.blb0) v(xdut.sae) v(dout0)"
     puts $out "let supply = v(vdd)\[0\]"
     puts $out "let half = supply / 2"
     puts $out "echo supply \$&supply > samples.txt"

@@ -3,17 +3,8 @@
 # Usage: tclsh scripts/macro_check.tcl function|access|energy [SAMPLES]
 # SAMPLES defaults to $SIGNOFF_DIR/samples.txt. Any missing or garbled line is an error (exit 1).
 
-proc fail {message} {
-    puts stderr "macro_check: $message"
-    exit 1
-}
-
-proc number {text} {
-    if {![string is double -strict $text] || [string match -nocase *nan* $text] || [string match -nocase *inf* $text]} {
-        fail "not a number: '$text'"
-    }
-    return [expr {double($text)}]
-}
+set tool macro_check
+source [file join [file dirname [info script]] items.tcl]
 
 proc integer {text} {
     if {![string is integer -strict $text]} {

@@ -2,35 +2,14 @@
 # Figures of the timing bench from the raw items ("name = number") that benches/timing_gen.sp prints.
 # Usage: tclsh scripts/timing_check.tcl [LOG], where LOG defaults to $SIGNOFF_DIR/run.log.
 
-proc fail {message} {
-    puts stderr "timing_check: $message"
-    exit 1
-}
-
-proc read_items {file} {
-    if {![file readable $file]} {
-        fail "no log $file"
-    }
-    set handle [open $file]
-    set items [dict create]
-    while {[gets $handle line] >= 0} {
-        if {[regexp {^\s*"?([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+?)"?\s*$} $line -> name value]} {
-            dict set items [string tolower $name] $value
-        }
-    }
-    close $handle
-    return $items
-}
+set tool timing_check
+source [file join [file dirname [info script]] items.tcl]
 
 proc item {name} {
     if {![dict exists $::items $name]} {
         fail "$name missing"
     }
-    set value [dict get $::items $name]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-        fail "$name is not a number: '$value'"
-    }
-    return [expr {double($value)}]
+    return [number [dict get $::items $name] $name]
 }
 
 proc count {name} {

@@ -2,18 +2,23 @@
 .subckt sense_amp bl blb sae dout vdd vss
 
 * tail
-Xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Strong enough for a 0.6 ns read at fs_cold. In standby it is off with the
+* pair's source near vdd-Vt, about 1 nA at ff.
+Xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * input pair
-* 2 um^2 each: 2.8 mV sigma Vt from the kit's mismatch expression
-Xinl dl bl tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xinr dr blb tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2 um^2 each, 3.0 mV sigma Vt
+Xinl dl bl tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xinr dr blb tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cross-coupled pairs
-Xnl xl xr dl vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xnr xr xl dr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpl xl xr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpr xr xl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Short channels for fast regeneration. The NMOS pair (4.0 mV sigma Vt) and the PMOS pair
+* (7.6 mV) are divided by the first-phase gain, and longer devices cost more delay than
+* offset they save.
+Xnl xl xr dl vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xnr xr xl dr vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpl xl xr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpr xr xl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * reset switches
 Xrxl xl sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -22,30 +27,30 @@ Xrdl dl sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 Xrdr dr sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * latch drivers
-* Inverters isolate xl and xr from the set-reset latch. Driven straight into the latch, the
-* side whose latch output had to move saw its Miller charge, a 5 mV offset that followed
-* the previous read. Their trip point is held low (long PMOS, wide NMOS) because xl and xr
-* fall together to about 0.8 V before they part, and both inverters must not fire then.
-Xsetp setp xl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xsetn setp xl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrstp rstp xr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xrstn rstp xr vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* setp is xr passed by a PMOS that xl gates, so it rises only once xl is low and xr is
+* still high. While xl and xr fall together it is held at 0, and the set-reset latch,
+* whatever it stores, loads both sides alike.
+Xsetp setp xl xr vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsetn setp xl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrstp rstp xr xl vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrstn rstp xr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * set-reset latch
-* NOR pair: setp rises when bl is the higher input, which clears qn and reads a 1
-Xqn1p qnp setp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.235 pd=3.94 ps=1.96
-Xqn2p qn q qnp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.235 as=0.487 pd=1.96 ps=3.94
-Xqn1n qn setp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xqn2n qn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xq1p qp rstp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.235 pd=3.94 ps=1.96
-Xq2p q qn qp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.235 as=0.487 pd=1.96 ps=3.94
-Xq1n q rstp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xq2n q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* NOR pair: setp clears qn and reads a 1. PMOS are hvt for standby leakage.
+Xqn1p qnp setp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.42 pd=6.58 ps=3.28
+Xqn2p qn q qnp vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.42 as=0.87 pd=3.28 ps=6.58
+Xqn1n qn setp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xqn2n qn q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xq1p qp rstp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.42 pd=6.58 ps=3.28
+Xq2p q qn qp vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.42 as=0.87 pd=3.28 ps=6.58
+Xq1n q rstp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xq2n q qn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output buffer
-Xobp dout qn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xobn dout qn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dummy on q so that both latch nodes carry the same load
-Xdmp dmy q vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdmn dmy q vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xobp dout qn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xobn dout qn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* dummy on q, so both latch nodes carry the same load
+Xdmp dmy q vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdmn dmy q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sense_amp

@@ -1,0 +1,73 @@
+# biaware-sram: sram16x16
+
+sram16x16 is a 16-word by 16-bit synchronous single-port SRAM macro on SKY130 with 1.8 V devices,
+for the register files and small buffers of low-power microcontrollers. It is hand-written SPICE at
+transistor level around an 8T cell whose pull-down tails are gated by the opposite bit line. In a
+read both bit lines sit near vdd, both tails conduct and the cell behaves as a 6T cell with stacked
+pull-downs. In a write the bit line that is driven low cuts the tail under the node that must rise,
+so the cell flips through a small access device.
+
+```
+ clk rst_n ce we addr[3:0] din[15:0]
+      |
+ +----v-------------+ clk_g, we_q,  +-------------+ pre_n, wen, sae
+ | sram16x16_ctrl   | clear         | timing_gen  |------------------------+
+ | (kit cells)      |-------------->|             | wl_en                  |
+ |                  | addr_q        +-------------+-----> +-------------+  v
+ |                  |-----------------------------------> | row_decoder |--> wl[15:0] --> 16 columns
+ |                  | din_q[15:0]                         +-------------+    (16 cells, precharge,
+ +------------------+--------------------------------------------------->     write driver,
+                                                                             sense amplifier)
+                                                             dout[15:0] <-----+
+```
+
+Address, data and write enable are registered on the rising edge of clk while ce is high. The kit's
+latch clock gate then passes the edge to clk_g, and the timing generator runs one self-timed access
+from it: precharge off, word line, sense enable (read) or write enable (write), restore. The clock
+period must be at least 10 ns, with high and low times of at least 1 ns. dout holds the last word
+read through writes, idle cycles and reset.
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), from the `signoff run` of
+this tree recorded in doc/design_notes.rst ("Sign-off run"), with the worst corner named. No figure
+comes from a model or an extracted layout yet.
+
+| Row | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|
+| function_typical: read errors over 2 x 256 bits | 0 | see doc/datasheet.rst | tt | schematic |
+
+The datasheet (doc/datasheet.rst) has the full table, every corner and the plots. Rows that are not
+met yet, and parts of the specification that are not built yet, are listed in signoff/pending,
+which CI prints on every run.
+
+## Commands
+
+On a fresh machine with the tools below:
+
+```
+make demo    # writes and reads the checkerboard and its inverse over all 256 bits at tt
+make test    # unit tests, then signoff run on every configuration in signoff/
+```
+
+`make plots` remakes the datasheet plots (it needs gnuplot).
+
+## Tools
+
+The project needs ngspice, Yosys (with read_slang), Tcl 8.6 with tcllib, GNU make, the SKY130A
+kit under PDK_ROOT, and `signoff`, the sign-off tool that judges every row of the specification.
+`signoff run` ends with one verdict line, and only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list. .ci/run installs the
+distribution packages it uses, and fails if a tool of the machine image is missing.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a file; sram16x16.sp and sram16x16_ctrl.sp are generated |
+| rtl/ | the interface logic in SystemVerilog |
+| benches/ | ngspice decks; function.sp, access.sp and energy.sp are generated |
+| scripts/ | netlist and deck generators, and the post scripts that turn bench output into figures |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | unit tests of the measurement code, and the corner skew test |
+| doc/ | datasheet, design review, design notes, plots |

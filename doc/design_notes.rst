@@ -89,8 +89,16 @@ Design failures
        its Miller charge.
      - Inverters isolate xl and xr from the output latch.
    * - Both output-latch drivers fired at fs_cold, with a 24 mV mean offset.
-     - Regeneration was slow, so xl and xr sat together near 0.8 V.
-     - See the sense amplifier attempts below.
+     - Regeneration was slow (latch pairs at L = 0.5), so xl and xr sat together near 0.8 V.
+     - Each driver is now a PMOS gated by its own side that passes the other side, so it rises
+       only once one side is low and the other still high. The gap between the two stored
+       states is now 1 mV or less, 4 mV in one ss sample.
+   * - The sense amplifier took 1.05 to 1.19 ns from sae to dout at fs_cold.
+     - Long channels in the latch pairs and a weak inverter into the output latch.
+     - Latch pairs at L = 0.25 and 0.2, the pass-device drivers, tail 3/0.15 (0.57 to 0.60 ns).
+   * - The sense amplifier leaked about 360 nA at ff in standby.
+     - A 2 um regular-Vt output PMOS and the NOR latch PMOS sat off with full Vds.
+     - Every PMOS that is off in standby is hvt (1.7 nA at ff, sense amplifier alone).
    * - The driven bit line reached 10% only 0.06 ns ahead of the word line at tt.
      - The wen path was slow and t_open too early.
      - A single NAND3 and one 6/3 inverter for wen, and a longer first delay cell.
@@ -123,6 +131,56 @@ standby_leakage (stretch, 2 uA at ff)
   Attempt 1: the first write driver, 6.17 uA (leakage bench, ff). Per column at ff, the 16 cells
   drew 2.4 nA, the write driver about 38 nA and the sense amplifier about 350 nA. Attempt 2: hvt
   data inverter in the write driver, 5.57 uA. Nearly all of the rest is the sense amplifier.
+
+Sense amplifier targets
+  The plan aims at 5 mV of offset sigma and 0.65 ns from sae to dout at the worst corner. The
+  limit is 10 mV, and the read access limit is 5 ns. Each version was run on the sense amplifier
+  with 45 fF on each bit line; delays are read 1 and read 0 with a 60 mV split.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Version
+       - Sizes (W/L in um)
+       - Delay fs_cold (ns)
+       - Delay ss (ns)
+       - Offset sigma at tt
+     * - first cut
+       - tail 2/0.15, input 4/0.5, latch N 4/0.5, P 4/0.3, inverter drivers
+       - 1.05 to 1.19
+       - not run
+       - 7.2 mV (30 samples), mean +24 mV at fs_cold
+     * - 1
+       - old latch sizes, pass-device drivers
+       - 0.82 / 0.93
+       - 1.00 / 1.14
+       - not run
+     * - 2
+       - tail 4, input 7/0.3, latch N 4/0.25, P 2/0.15
+       - 0.44 / 0.55
+       - 0.58 / 0.73
+       - about 8.5 mV (6 samples)
+     * - 3
+       - tail 2, latch N 6/0.3, P 4/0.25
+       - 0.59 / 0.70
+       - 0.74 / 0.88
+       - not run
+     * - 4
+       - tail 3, input 8/0.25, latch N 6/0.3, P 3/0.3
+       - 0.61 / 0.72
+       - 0.78 / 0.92
+       - not run
+     * - kept
+       - tail 3, input 8/0.25, latch N 5/0.25, P 3/0.2
+       - 0.51 / 0.59
+       - 0.65 / 0.75
+       - 7.1 mV (30 samples)
+
+  The offset of the kept version over 30 samples is 7.10 mV sigma at tt, 6.13 at ss, 8.04 at ff,
+  7.63 at sf_hot and 6.16 at fs_cold, with a mean within 1 mV. Getting near 5 mV would take larger
+  latch pairs, which cost 0.1 to 0.3 ns (versions 3 and 4). The read 0 is 0.1 ns slower than the
+  read 1, because qn rises through the NOR latch's two series hvt PMOS. A direct pull-up on qn
+  from an inverted rstp should close most of that gap, and is the next thing to try.
 
 CPU time
 --------
@@ -244,3 +302,9 @@ Every row held at every crossing but the stretch leakage row. The thinnest timin
 word line falling only 6 ps after sae at sf, -40 C. No row bounds that gap from above, and a word
 line that falls at sae cannot hurt the read, but the gap should grow before the layout adds wire
 delay to the word line.
+   * - function, whole run, ss, KLU
+     - 16 min 50 s
+   * - offset, 30 samples, one corner
+     - about 9 min (2 cores, 4.5 min wall)
+   * - timing, one corner
+     - 2 to 3 min

@@ -109,8 +109,8 @@ meas tran wl_fall2 when v(wl0)=half fall=2
 * driven bit line at 10% ahead of the word line
 meas tran blb_low when v(blb)=low10 fall=1
 meas tran bl_low when v(bl)=low10 fall=1
-let lead1 = 1e9 * (wl_rise1 - blb_low)
-let lead2 = 1e9 * (wl_rise2 - bl_low)
+let ahead1 = 1e9 * (wl_rise1 - blb_low)
+let ahead2 = 1e9 * (wl_rise2 - bl_low)
 
 * raised node passing 90%
 meas tran q_high when v(xcol.xcell0.q)=high90 rise=1 td=$&wl_rise1
@@ -150,8 +150,8 @@ echo "flip_1_ns = $&flip1"
 echo "flip_0_ns = $&flip2"
 echo "settled_1_pct = $&settled1"
 echo "settled_0_pct = $&settled2"
-echo "lead_1_ns = $&lead1"
-echo "lead_0_ns = $&lead2"
+echo "ahead_1_ns = $&ahead1"
+echo "ahead_0_ns = $&ahead2"
 echo "pulse_1_ns = $&pulse1"
 echo "pulse_0_ns = $&pulse2"
 echo "restore_1_ns = $&restore1"

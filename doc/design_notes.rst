@@ -104,7 +104,19 @@ Design failures
      - A single NAND3 and one 6/3 inverter for wen, and a longer first delay cell.
    * - The word line fell 34 ps before sae rose at tt.
      - The read-off tap was too early.
-     - A buffer on the read-off tap. The word line now falls 22 to 40 ps after sae.
+     - A buffer on the read-off tap. The word line then fell 22 to 40 ps after sae at the five
+       corners, but only 6 ps after it at sf, -40 C (see Crossing corners).
+   * - The word line fell only 5.5 ps after sae at tt once sae was made to end at t_release.
+     - One buffer was no longer enough delay on the read-off tap.
+     - Two buffers on the read-off tap; 56 ps or more at the five corners and 68 ps at sf, -40 C
+       (timing bench).
+   * - write_pulse_ratio missed at ss: 1.79, 4 of 30 samples under 2.
+     - A bench artefact: the one din register drove all sixteen write drivers, so din rose
+       slowly, the driver of the column under test pulled both bit lines low for a while and the
+       flip of the written 1 stretched to 0.8 ns.
+     - The fifteen other write drivers take their data from a source of their own, as each column
+       has its own register in the macro. The row is then met at every corner, worst 4.28 at tt
+       (write_pulse bench, 30 samples a corner).
    * - A pre_n pulse came out with the latch powered up set and clear high.
      - pre_n followed the latch alone.
      - pre_n is gated by clear.
@@ -131,6 +143,8 @@ standby_leakage (stretch, 2 uA at ff)
   Attempt 1: the first write driver, 6.17 uA (leakage bench, ff). Per column at ff, the 16 cells
   drew 2.4 nA, the write driver about 38 nA and the sense amplifier about 350 nA. Attempt 2: hvt
   data inverter in the write driver, 5.57 uA. Nearly all of the rest is the sense amplifier.
+  Attempt 3: every PMOS of the sense amplifier that is off in standby made hvt, 0.080 uA at ff
+  (sign-off run of ff1c618). The row is met.
 
 Sense amplifier targets
   The plan aims at 5 mV of offset sigma and 0.65 ns from sae to dout at the worst corner. The
@@ -298,10 +312,10 @@ deck has since taken.
      - 0.66
      - sae_to_wl 0.030 ns
 
-Every row held at every crossing but the stretch leakage row. The thinnest timing margin is the
-word line falling only 6 ps after sae at sf, -40 C. No row bounds that gap from above, and a word
-line that falls at sae cannot hurt the read, but the gap should grow before the layout adds wire
-delay to the word line.
+Every row held at every crossing but the stretch leakage row (since met, see Missed rows). The
+thinnest timing margin was the word line falling only 6 ps after sae at sf, -40 C. A second buffer
+on the read-off tap has since made it 68 ps there (timing bench, sf at -40 C, schematic); the other
+crossings were not rerun after that change.
    * - function, whole run, ss, KLU
      - 16 min 50 s
    * - offset, 30 samples, one corner

@@ -196,6 +196,14 @@ Sense amplifier targets
   read 1, because qn rises through the NOR latch's two series hvt PMOS. A direct pull-up on qn
   from an inverted rstp should close most of that gap, and is the next thing to try.
 
+Sign-off run
+------------
+
+The figures of the README and the datasheet come from `signoff run signoff/sram16x16.toml` on
+commit 471cf81, 2026-12-25, on 8 cores: 25 min 35 s of wall time and 193 CPU-minutes. Every row
+that has a bench was met, on the schematic; the run ended SIGNOFF OPEN because the model, logic and
+flow rows are not built yet and stand in signoff/pending.
+
 CPU time
 --------
 

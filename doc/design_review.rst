@@ -156,10 +156,10 @@ Second review
      - No row ties the macro's own write pulse to the flip time with mismatch.
      - serious
      - A row for the macro's word-line width over the worst flip time with mismatch, at least 2.
-     - write_pulse_ratio.
+     - write_pulse_ratio, at every corner with 30 mismatch samples.
    * - S4
      - The replica register can power up set and hold a word line open with the precharge on.
      - serious
      - The access flip-flop is cleared while rst_n and its registered copy are low, and it clears
        itself through its own chain.
-     - Timing bench start from the opposite states.
+     - startup_clears: the timing bench starts from the opposite latch states.

@@ -21,6 +21,7 @@ set autoscale
 # read of row 10 at tt, whole macro
 set output "doc/plots/read.png"
 set title "Read of row 10 (cycle 5), column 0, tt, schematic"
+set key right center
 set xlabel "time (ns)"
 set ylabel "V"
 set xrange [54.5:58.5]
@@ -32,10 +33,12 @@ plot dir."/access/spec/access/tt/read.dat" using ($1*1e9):2 with lines title "cl
      "" using ($1*1e9):12 with lines title "sae", \
      "" using ($1*1e9):14 with lines lw 2 title "dout0"
 set autoscale
+set key default
 
 # write of cell 0 at fs_cold, 1 over 0
 set output "doc/plots/write.png"
 set title "Write of 1 over 0, column cell 0, fs_cold, schematic, no mismatch"
+set key right center
 set xlabel "time (ns)"
 set ylabel "V"
 set xrange [1:4.5]

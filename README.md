@@ -29,15 +29,38 @@ read through writes, idle cycles and reset.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the `signoff run` of
-this tree recorded in doc/design_notes.rst ("Sign-off run"), with the worst corner named. No figure
-comes from a model or an extracted layout yet.
+Every figure below comes from the schematic (no block is drawn yet), from the sign-off run of commit 471cf81
+(`signoff run signoff/sram16x16.toml`, 2026-12-25), with the worst corner named. No figure comes from a model or an extracted layout yet. read_access,
+bitline_split and sense_offset are to be judged on the extracted column; until it is drawn they
+stand on the schematic only. The model, logic and flow rows are not built yet and are open in
+signoff/pending, so that run ends SIGNOFF OPEN.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| function_typical: read errors over 2 x 256 bits | 0 | see doc/datasheet.rst | tt | schematic |
+| function_typical: read errors, 2 x 256 bits, tt | 0 max | 0 | tt | schematic |
+| function: read errors, 2 x 256 bits, every corner | 0 max | 0 | all five | schematic |
+| no_upset: cells changed without a write | 0 max | 0 | all five | schematic |
+| read_access: clk to valid dout | 5 ns max | 2.934 ns | ss | schematic |
+| bitline_split at sae | 60 mV min | 541.5 mV | fs_cold | schematic |
+| read_snm, mean - 3 sigma, 1.62 V, 30 samples | 80 mV min | 239.1 mV | sf_hot | schematic |
+| sense_offset sigma, 30 samples | 10 mV max | 8.04 mV | ff | schematic |
+| write_flip, 30 samples a direction | 1 ns max | 0.320 ns | ss | schematic |
+| write_regen, 30 samples a direction | 90 % min | 99.988 % | fs_cold | schematic |
+| write_energy, random word | 6 pJ max | 4.777 pJ | tt | schematic |
+| hold_low_bitline (stretch) | 0 max | 0 | ff, 105 C | schematic |
+| standby_leakage (stretch) | 2 uA max | 0.080 uA | ff, 105 C | schematic |
+| address_margin before wl_en (project) | 0.2 ns min | 0.458 ns | ff | schematic |
+| data_margin before wen (project) | 0.2 ns min | 0.365 ns | ff | schematic |
+| write_pulse_ratio, 30 samples (project) | 2 min | 4.28 | tt | schematic |
+| energy_write_check: wrong bits in the written rows (project) | 0 max | 0 | tt | schematic |
+| one_access_per_edge, no_extra_access, startup_clears (project) | 0 max | 0 | all five | schematic |
+| bitline_before_wordline (project) | 0.1 ns min | 0.145 ns | ff | schematic |
+| wordline_before_release (project) | 0.1 ns min | 0.203 ns | ff | schematic |
+| release_before_precharge (project) | 0 min | 0.132 ns | ff | schematic |
+| wordline_after_sense (project) | 0 min | 0.056 ns | ff | schematic |
+| access_in_cycle (project) | 8 ns max | 6.046 ns | ss | schematic |
 
-The datasheet (doc/datasheet.rst) has the full table, every corner and the plots. Rows that are not
+The datasheet (doc/datasheet.rst) has the pins, the operation, the same table and the plots. Rows that are not
 met yet, and parts of the specification that are not built yet, are listed in signoff/pending,
 which CI prints on every run.
 

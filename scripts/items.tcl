@@ -1,4 +1,5 @@
-# Shared by the post scripts: the error exit, the number check and a log's "name = number" items.
+# Shared by the post scripts: the error exit, the number check, a file's lines and a log's
+# "name = number" items.
 # A script sets ::tool to its own name before it sources this file.
 
 proc fail {message} {
@@ -13,17 +14,23 @@ proc number {value {name ""}} {
     return [expr {double($value)}]
 }
 
-proc read_items {file} {
+# the lines of a file, or an error naming what the file was to be
+proc read_lines {file what} {
     if {![file readable $file]} {
-        fail "no log $file"
+        fail "no $what $file"
     }
     set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
+    return $lines
+}
+
+proc read_items {file} {
     set items [dict create]
-    while {[gets $handle line] >= 0} {
+    foreach line [read_lines $file log] {
         if {[regexp {^\s*"?([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+?)"?\s*$} $line -> name value]} {
             dict set items [string tolower $name] $value
         }
     }
-    close $handle
     return $items
 }

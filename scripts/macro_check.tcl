@@ -15,18 +15,13 @@ proc integer {text} {
 
 # lines by their first word; ngspice's echo may quote a line
 proc read_samples {file} {
-    if {![file readable $file]} {
-        fail "no samples file $file"
-    }
-    set handle [open $file]
     set lines [dict create]
-    while {[gets $handle line] >= 0} {
+    foreach line [read_lines $file "samples file"] {
         set line [string trim [string trim $line] \"]
         if {$line eq ""} continue
         set words [regexp -all -inline {\S+} $line]
         dict lappend lines [lindex $words 0] [lrange $words 1 end]
     }
-    close $handle
     return $lines
 }
 

@@ -45,7 +45,7 @@ Xiwr t_write vss vss vdd vdd t_write_n sky130_fd_sc_hd__inv_1
 Xirl t_release vss vss vdd vdd t_release_n sky130_fd_sc_hd__inv_1
 * read word line closes just after sae rises
 * Two buffers keep the word line up past sae at every corner, also with the full load of
-* sixteen sense amplifiers on sae; one left it only 6 ps after sae at tt.
+* sixteen sense amplifiers on sae; one left it only 5.5 ps after sae at tt.
 Xbrd t_read vss vss vdd vdd t_read_mid sky130_fd_sc_hd__buf_1
 Xbre t_read_mid vss vss vdd vdd t_read_late sky130_fd_sc_hd__buf_1
 Xnrd t_read_late rd vss vss vdd vdd read_off_n sky130_fd_sc_hd__nand2_1

@@ -4,7 +4,10 @@ Design notes
 These notes keep what we learned while building the macro: the facts that sized it, each design
 failure with its cause and fix, every attempt on a missed row, and the CPU time of the benches.
 Every figure comes from the schematic and names the bench and corner that made it. None comes
-from a model or an extracted layout yet.
+from a model or an extracted layout yet. The figures of the design failures and of the attempts
+were read off single runs made while designing, on the design of that time, with the bench named
+where the run was one of the project's benches; those runs are not kept, and only the sign-off
+run's figures are remade by CI.
 
 Corner skew of the kit
 ----------------------
@@ -49,21 +52,26 @@ Sizing
        device has 25 mV sigma Vt instead of 55 mV. hvt pull-ups set the standby leakage.
    * - precharge
      - pull-ups 1.0/0.15, equaliser 0.42/0.15
-     - restore of a written bit line in about 0.8 ns at ss
+     - restore of a written bit line in 0.70 ns or less at ss (write bench, 30 samples, sign-off
+       run of 471cf81)
    * - write_driver
      - 2.0/0.15 stacks, 0.42/0.15 cross-coupled keeper, hvt data inverter
-     - the driven bit line reaches 10% at least 0.15 ns ahead of the word line
+     - the driven bit line reaches 10% at least 0.145 ns ahead of the word line, at ff (timing
+       bench, sign-off run of 471cf81)
    * - row_decoder
      - NAND2 and NAND3 predecode, NOR2 with a 3 um series PMOS stack, 2/1 and 4/2 driver
-     - wl_en to the word line 0.33 ns at ss (budget 0.55 ns)
+     - wl_en to the word line 0.33 ns at ss, budget 0.55 ns (timing bench, sign-off run of 471cf81)
    * - timing_gen
      - kit flip-flop as access latch, transistor replica of the address inverter and predecoder,
        kit delay cells for the taps
-     - the replica holds wl_en at least 0.4 ns behind the settled address at every corner
+     - the replica holds wl_en at least 0.40 ns behind the settled address at every corner, least
+       at ff (timing bench, sign-off run of 471cf81); 0.458 ns in the whole macro (access bench,
+       same run)
 
-Bit-line capacitance is 42 fF at fs_cold and 40 fF at tt (one column, measured by a ramp with the
-column idle), and one cell's read current into a precharged bit line is 76 uA at fs_cold and 97 uA
-at tt.
+Bit-line capacitance is 42 fF at fs_cold and 40 fF at tt, and one cell's read current into a
+precharged bit line is 76 uA at fs_cold and 97 uA at tt. Both come from one-off ngspice runs on the
+column during its sizing (the capacitance from a ramp with the column idle); those decks are not
+kept in the repository, so the two figures are not remade by any run here.
 
 Design failures
 ---------------
@@ -74,7 +82,7 @@ Design failures
    * - Failure
      - Cause
      - Fix
-   * - The write driver leaked about 100 nA a column at ff in standby.
+   * - The write driver leaked about 100 nA a column at ff in standby (sizing run).
      - Its data inverter had a regular-Vt PMOS, off with full Vds while din rests high.
      - The PMOS is hvt.
    * - The hold bench read zero drift on the floating node.
@@ -84,33 +92,36 @@ Design failures
        point.
      - The forcing resistor formed a loop with the latch.
      - The snm bench forces each node through 1 ohm while it is swept and 1e15 ohm otherwise.
-   * - The sense amplifier's offset followed the previously read word (36.6 mV at tt).
+   * - The sense amplifier's offset followed the previously read word (36.6 mV at tt, sense
+       amplifier sizing run).
      - xl and xr drove the output latch directly, and the side whose latch output had to move saw
        its Miller charge.
      - Inverters isolate xl and xr from the output latch.
-   * - Both output-latch drivers fired at fs_cold, with a 24 mV mean offset.
+   * - Both output-latch drivers fired at fs_cold, with a 24 mV mean offset (sizing run).
      - Regeneration was slow (latch pairs at L = 0.5), so xl and xr sat together near 0.8 V.
      - Each driver is now a PMOS gated by its own side that passes the other side, so it rises
        only once one side is low and the other still high. The gap between the two stored
        states is now 1 mV or less, 4 mV in one ss sample.
-   * - The sense amplifier took 1.05 to 1.19 ns from sae to dout at fs_cold.
+   * - The sense amplifier took 1.05 to 1.19 ns from sae to dout at fs_cold (sizing run).
      - Long channels in the latch pairs and a weak inverter into the output latch.
      - Latch pairs at L = 0.25 and 0.2, the pass-device drivers, tail 3/0.15 (0.57 to 0.60 ns).
-   * - The sense amplifier leaked about 360 nA at ff in standby.
+   * - The sense amplifier leaked about 360 nA at ff in standby (sizing run).
      - A 2 um regular-Vt output PMOS and the NOR latch PMOS sat off with full Vds.
-     - Every PMOS that is off in standby is hvt (1.7 nA at ff, sense amplifier alone).
-   * - The driven bit line reached 10% only 0.06 ns ahead of the word line at tt.
+     - Every PMOS that is off in standby is hvt (1.7 nA at ff, sense amplifier alone, sizing
+       run).
+   * - The driven bit line reached 10% only 0.06 ns ahead of the word line at tt (timing bench).
      - The wen path was slow and t_open too early.
      - A single NAND3 and one 6/3 inverter for wen, and a longer first delay cell.
-   * - The word line fell 34 ps before sae rose at tt.
+   * - The word line fell 34 ps before sae rose at tt (timing bench).
      - The read-off tap was too early.
      - A buffer on the read-off tap. The word line then fell 22 to 40 ps after sae at the five
        corners, but only 6 ps after it at sf, -40 C (see Crossing corners).
-   * - The word line fell only 5.5 ps after sae at tt once sae was made to end at t_release.
+   * - The word line fell only 5.5 ps after sae at tt once sae was made to end at t_release
+       (timing bench).
      - One buffer was no longer enough delay on the read-off tap.
      - Two buffers on the read-off tap; 56 ps or more at the five corners and 68 ps at sf, -40 C
        (timing bench).
-   * - write_pulse_ratio missed at ss: 1.79, 4 of 30 samples under 2.
+   * - write_pulse_ratio missed at ss: 1.79, 4 of 30 samples under 2 (write_pulse bench).
      - A bench artefact: the one din register drove all sixteen write drivers, so din rose
        slowly, the driver of the column under test pulled both bit lines low for a while and the
        flip of the written 1 stretched to 0.8 ns.
@@ -121,7 +132,7 @@ Design failures
      - pre_n followed the latch alone.
      - pre_n is gated by clear.
    * - dout did not change in the macro's reads with the second sense amplifier.
-     - sae lasted 0.42 ns at tt, less than the time its output latch needs.
+     - sae lasted 0.42 ns at tt (timing bench), less than the time its output latch needs.
      - sae now falls at t_release, two delay cells after t_sense.
    * - The access bench's split measure failed.
      - ngspice's control-mode meas does not take a differential v(a,b) of saved vectors.
@@ -131,7 +142,7 @@ Design failures
      - Every bench sets the output latch through its nodes q and qn.
    * - The function bench took 23 minutes at tt.
      - ngspice's default sparse solver.
-     - KLU, which is about twice as fast on the whole macro (13 minutes at tt).
+     - KLU, which is about twice as fast on the whole macro (13 minutes at tt; see CPU time).
    * - Yosys mapped the enable muxes to low-power isolation cells.
      - abc chose lpflow cells from the Liberty file.
      - The synthesis script marks lpflow and probe cells as dont_use.
@@ -149,7 +160,8 @@ standby_leakage (stretch, 2 uA at ff)
 Sense amplifier targets
   The plan aims at 5 mV of offset sigma and 0.65 ns from sae to dout at the worst corner. The
   limit is 10 mV, and the read access limit is 5 ns. Each version was run on the sense amplifier
-  with 45 fF on each bit line; delays are read 1 and read 0 with a 60 mV split.
+  with 45 fF on each bit line while it was sized; delays are read 1 and read 0 with a 60 mV split.
+  The table's figures come from those sizing runs, which were not kept.
 
   .. list-table::
      :header-rows: 1
@@ -191,7 +203,9 @@ Sense amplifier targets
        - 7.1 mV (30 samples)
 
   The offset of the kept version over 30 samples is 7.10 mV sigma at tt, 6.13 at ss, 8.04 at ff,
-  7.63 at sf_hot and 6.16 at fs_cold, with a mean within 1 mV. Getting near 5 mV would take larger
+  7.63 at sf_hot and 6.16 at fs_cold, with a mean within 1 mV (offset bench, sign-off run of
+  471cf81). In the same run its 30 samples took 0.64 to 0.68 ns (read 1) and 0.72 to 0.77 ns (read
+  0) at ss, and 0.50 to 0.53 and 0.57 to 0.60 ns at fs_cold. Getting near 5 mV would take larger
   latch pairs, which cost 0.1 to 0.3 ns (versions 3 and 4). The read 0 is 0.1 ns slower than the
   read 1, because qn rises through the NOR latch's two series hvt PMOS. A direct pull-up on qn
   from an inverted rstp should close most of that gap, and is the next thing to try.
@@ -230,7 +244,10 @@ vdd=V`. The write and snm benches ran 30 mismatch samples, the others none. The 
 not run at the crossings (the sense amplifier was being redesigned), nor were the whole-macro
 benches (function, access, energy), which are too long for this sweep. The timing bench ran on a
 copy whose output-latch .ic named the sense amplifier's current nodes, the fix that the committed
-deck has since taken.
+deck has since taken. All of it ran on an earlier state of the design than the sign-off run: before
+the sense amplifier's hvt devices (the leakage column), the second buffer on the read-off tap (the
+timing column) and the write-pulse bench's own data source for the other columns (the write_pulse
+column). Those columns are superseded and were not rerun, except the timing bench at sf, -40 C.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was built, against the specification and the locked limits
-only. Each finding below came with a failing case. Serious findings changed the plan, minor ones a
+only. Each finding below came with a failing case. The figures in the first table are the review's
+own estimates, made on paper before any circuit existed; none comes from a run of this project.
+The results of the runs are in the datasheet. Serious findings changed the plan, minor ones a
 bench or a budget. A second set of cases, found later by reading the plan and the specification,
 is in the second table.
 

@@ -4,7 +4,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/sram16x16_ctrl.sp spice/sram16x16.sp benches/function.sp benches/access.sp benches/energy.sp
 
-.PHONY: all netlists demo test unit signoff plots clean
+.PHONY: all netlists demo test unit signoff plots clean crossings
 
 all: netlists
 
@@ -44,3 +44,17 @@ plots: netlists
 	signoff sim signoff/sram16x16.toml access --corner tt --out build/plots/access
 	signoff sim signoff/sram16x16.toml write --corner fs_cold --samples 0 --out build/plots/write
 	gnuplot -e "dir='build/plots'" doc/plots/plots.gp
+
+# Each block's shortest bench once at the crossing corners, outside CI. Every run is logged,
+# failures too, and the row lines are gathered in build/crossings/summary.txt.
+CROSSING_CORNERS := ss_hot ff_cold ff_low_hot sf_cold fs_hot ss_rc_low ff_rc_high
+CROSSING_BENCHES := snm write write_pulse hold leakage timing offset
+crossings: netlists
+	mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench $$corner"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+	        > build/crossings/$$bench-$$corner.log 2>&1 || echo "$$bench $$corner: signoff sim failed" >> build/crossings/failed.txt; \
+	done; done
+	grep -H "^row \|^[a-z_]* [a-z_]*: " build/crossings/*.log > build/crossings/summary.txt
+	cat build/crossings/summary.txt

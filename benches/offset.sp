@@ -48,13 +48,13 @@ Cdout dout vss 10f
 save v(dout) v(sae) v(vdd) i(vdd)
 
 * offset search, from each stored state
-* Bisection on dv over +-64 mV, 9 steps, for a 0.25 mV final bracket. The stored state is
+* Bisection on dv over +-64 mV, 10 steps, for a 0.125 mV final bracket. The stored state is
 * set through qinit, so dout ends at the decision either way.
 foreach state 0 1
   alterparam qinit = $state
   set lo = -0.064
   set hi = 0.064
-  repeat 9
+  repeat 10
     let mid = ($lo + $hi) / 2
     set mid = "$&mid"
     alterparam dv = $mid
@@ -74,12 +74,22 @@ foreach state 0 1
 end
 
 * A bracket left at an end of the range means that the decision never changed, so the
-* offset is not printed and the run fails.
+* offset is not printed and the run fails. A decision that is still open when sae falls
+* leaves dout at its old value, so a slow latch shows as a gap between the two histories.
+* offset_mv is the history further from zero; offset_mid_mv carries any systematic part.
 echo "offset_from_0_mv = $&offset_0"
 echo "offset_from_1_mv = $&offset_1"
 if inside_0 * inside_1 gt 0.5
-  let offset = (offset_0 + offset_1) / 2
-  echo "offset_mv = $&offset"
+  let gap = abs(offset_0 - offset_1)
+  let middle = (offset_0 + offset_1) / 2
+  if abs(offset_0) ge abs(offset_1)
+    let worse = offset_0
+  else
+    let worse = offset_1
+  end
+  echo "offset_gap_mv = $&gap"
+  echo "offset_mid_mv = $&middle"
+  echo "offset_mv = $&worse"
 else
   echo "offset search left its range"
 end

@@ -177,33 +177,47 @@ let n = length(time)
 let tt = time[1,n-1]
 echo "supply = $&vdd_c"
 
-* rising crossings of each counted line
-let wlsum = v(wl0)+v(wl1)+v(wl2)+v(wl3)+v(wl4)+v(wl5)+v(wl6)+v(wl7)+v(wl8)+v(wl9)+v(wl10)+v(wl11)+v(wl12)+v(wl13)+v(wl14)+v(wl15)
+* rising crossings of wl_en and pre_n
 let xe = v(wl_en) gt h
-let xw = wlsum gt h
 let xp = v(pre_n) gt h
 let re = (xe[1,n-1] - xe[0,n-2]) gt 0.5
-let rw = (xw[1,n-1] - xw[0,n-2]) gt 0.5
 let rp = (xp[1,n-1] - xp[0,n-2]) gt 0.5
 
 * rises per clk edge window, against the accesses expected there
-* the first edge comes while clear is high and must start nothing
+* The first edge comes while clear is high and must start nothing. Word lines are counted one
+* by one: the selected row's rises past 50% are its accesses, and any other row that rises
+* past 10% of vdd is a stray (row 16 stands for none).
 compose ws values 0 15e-9 25e-9 35e-9 45e-9 55e-9 65e-9 75e-9 115e-9
 compose wf values 15e-9 25e-9 35e-9 45e-9 55e-9 65e-9 75e-9 115e-9 125e-9
 compose wx values 0 1 1 1 1 1 1 1 1
+compose wrow values 16 5 10 10 5 5 10 5 10
+let lo = vdd_c/10
 let edges = length(ws)
 echo "edges = $&edges"
 let k = 0
 while k < edges
   let in = (tt ge ws[k]) * (tt lt wf[k])
   let ce = mean(re*in)*length(in)
-  let cw = mean(rw*in)*length(in)
   let cp = mean(rp*in)*length(in)
+  let cw = 0
+  let cs = 0
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    if wrow[k] = $row
+      let xw = v(wl$row) gt h
+      let rw = (xw[1,n-1] - xw[0,n-2]) gt 0.5
+      let cw = mean(rw*in)*length(in)
+    else
+      let xw = v(wl$row) gt lo
+      let rw = (xw[1,n-1] - xw[0,n-2]) gt 0.5
+      let cs = cs + mean(rw*in)*length(in)
+    end
+  end
   let cx = wx[k]
   echo "accesses_$&k = $&cx"
   echo "rises_wl_en_$&k = $&ce"
   echo "rises_wl_$&k = $&cw"
   echo "rises_pre_n_$&k = $&cp"
+  echo "stray_$&k = $&cs"
   let k = k + 1
 end
 

@@ -82,6 +82,17 @@ Design failures
    * - Failure
      - Cause
      - Fix
+   * - The offset found from a stored 1 was 3.25 to 4.0 mV below the one found from a stored 0 in
+       every sample at ss (offset bench, 30 samples, sign-off run of 471cf81), and the bench
+       printed only their mean.
+     - Not the output latch's load. With the stored state changed, xl and xr followed the same path
+       to five digits (offset bench deck at ss, no mismatch). At ss and -40 C the latch pairs
+       regenerated so slowly that an input under about 2 mV was still undecided when sae fell
+       1.3 ns later, and an undecided read leaves dout at its old word. A NAND latch behind two
+       inverters, tried first, left the gap at 4.0 mV (same deck).
+     - NMOS latch pair lvt and PMOS latch pair 4/0.15 (was regular 5/0.25 and 3/0.2). The gap is
+       0 to 0.125 mV at ss and 0 at ff, and the bench now prints both histories, their gap and
+       their midpoint (offset bench, 30 samples each, on the working tree before the layout).
    * - The write driver leaked about 100 nA a column at ff in standby (sizing run).
      - Its data inverter had a regular-Vt PMOS, off with full Vds while din rests high.
      - The PMOS is hvt.

@@ -165,3 +165,47 @@ Second review
      - The access flip-flop is cleared while rst_n and its registered copy are low, and it clears
        itself through its own chain.
      - startup_clears: the timing bench starts from the opposite latch states.
+
+Review of the first macro
+-------------------------
+
+The schematic macro of commit 26d6bc1 was reviewed with single-bench runs. The findings are about
+what the benches could see.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss every sample's offset was 3.25 to 4.0 mV lower from a stored 1 than from a stored 0,
+       and the bench printed only the mean, so a latch that kept its old word over a band of a
+       few millivolts would pass.
+     - serious
+     - The cause was slow regeneration at ss and -40 C, not the output latch's load (see the
+       design notes). The NMOS latch pair is lvt and the PMOS pair 4/0.15. The bench prints
+       both offsets, their gap and midpoint, and offset_mv is the history further from zero.
+     - offset_history_gap (at most 1 mV, every sample, every corner), sense_offset on the worse
+       history; tests/offset_bench.test has a stand-in with a 14 mV gap.
+   * - R2
+     - sense_offset judges a sigma, so a systematic offset from the layout would reach no figure.
+     - serious
+     - A row on the mean of the midpoint offset over the 30 samples.
+     - offset_mean, within 2 mV at every corner, on the extracted column.
+   * - R3
+     - The write bench printed the upsets of the other cells with mismatch, but no row judged them.
+     - moderate
+     - A row on write.upsets, in the same runs as the write rows.
+     - write_no_upset, ss and fs_cold, 30 samples.
+   * - R4
+     - The timing bench added the sixteen word lines before thresholding, so two rows opening
+       together, or a glitch on a wrong row during the selected one, counted as one access.
+     - moderate
+     - Each word line is counted on its own. The selected row's rises past 50% are accesses, and
+       a rise of any other row past 10% of vdd is a stray.
+     - no_stray_row at every corner; tests/timing_bench.test has two rows together and a 0.3 V
+       glitch.

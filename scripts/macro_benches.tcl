@@ -24,8 +24,9 @@ proc sample_time {k} {
     return [expr {[clk_edge $k] + $period - 0.3e-9}]
 }
 
+# times to the picosecond, whatever their size, so a 100 ps edge never rounds onto its start
 proc fmt {t} {
-    return [format %.4g $t]
+    return [format %.12g [expr {round($t * 1e12) * 1e-12}]]
 }
 
 proc bit {word c} {

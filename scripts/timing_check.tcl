@@ -36,19 +36,21 @@ if {[llength $argv] == 1} {
 set items [read_items $log]
 
 # accesses per clock edge
-# An edge is short of accesses when any of wl_en, the word lines or pre_n rose fewer times than
-# expected in its window, and has extra ones when any rose more often.
+# An edge is short of accesses when any of wl_en, the selected word line or pre_n rose fewer
+# times than expected in its window, and has extra ones when any rose more often. Rises of the
+# other word lines are strays.
 set edges [count edges]
 if {$edges == 0} {
     fail "no clock edge"
 }
 dict for {name value} $items {
-    if {[regexp {^(?:accesses|rises_\w+)_(\d+)$} $name -> edge] && $edge >= $edges} {
+    if {[regexp {^(?:accesses|stray|rises_\w+)_(\d+)$} $name -> edge] && $edge >= $edges} {
         fail "$name beyond the $edges edges"
     }
 }
 set missed 0
 set extra 0
+set stray 0
 for {set edge 0} {$edge < $edges} {incr edge} {
     set expected [count accesses_$edge]
     set rises [lmap line {wl_en wl pre_n} { count rises_${line}_$edge }]
@@ -60,9 +62,11 @@ for {set edge 0} {$edge < $edges} {incr edge} {
     if {$most > $expected} {
         incr extra [expr {$most - $expected}]
     }
+    incr stray [count stray_$edge]
 }
 figure missed $missed
 figure extra $extra
+figure wrong_rows $stray
 
 # phase timings, later crossing minus earlier one
 foreach {name earlier later} {

@@ -62,7 +62,7 @@ proc figures {log args} {
     }
 }
 
-# within half the final 0.25 mV bracket
+# within the final 0.125 mV bracket
 proc near {values expected} {
     foreach value $values target $expected {
         if {abs($value - $target) > 0.125} { return $values }
@@ -81,15 +81,28 @@ test offset-bench-negative {a -12.1 mV offset} -body {
 } -result ok
 
 test offset-bench-state {each search starts from its own state, in both orders} -body {
-    lmap {from_0 from_1} {5.1 -9.1 -9.1 5.1} {
+    lmap {from_0 from_1 worse} {5.1 -9.1 -9.1 -9.1 5.1 -9.1 9.3 -2.1 9.3} {
         set log [run_offset "[periphery]\n[sense_amp $from_0 $from_1]"]
-        near [figures $log offset_from_0_mv offset_from_1_mv offset_mv] [list $from_0 $from_1 -2.0]
+        near [figures $log offset_from_0_mv offset_from_1_mv offset_mv offset_mid_mv] \
+            [list $from_0 $from_1 $worse [expr {($from_0 + $from_1) / 2}]]
     }
-} -result {ok ok}
+} -result {ok ok ok}
+
+# A latch that keeps its old word over a 14 mV band must fail the 1 mV gap row.
+test offset-bench-gap {a 14 mV gap between the histories, in both orders} -body {
+    lmap {from_0 from_1} {5.1 -8.9 -8.9 5.1} {
+        set gap [figures [run_offset "[periphery]\n[sense_amp $from_0 $from_1]"] offset_gap_mv]
+        list [near $gap 14.0] [expr {$gap > 1}]
+    }
+} -result {{ok 1} {ok 1}}
+
+test offset-bench-no-gap {equal histories give no gap} -body {
+    near [figures [run_offset "[periphery]\n[sense_amp -3.6 -3.6]"] offset_gap_mv offset_mid_mv] {0 -3.6}
+} -result ok
 
 test offset-bench-stuck {dout stuck low or high gives no offset} -body {
     lmap level {0 1.8} {
-        figures [run_offset "[periphery]\n[sense_amp 0 0 $level]"] offset_mv
+        figures [run_offset "[periphery]\n[sense_amp 0 0 $level]"] offset_mv offset_gap_mv
     }
 } -result {{no offset_mv} {no offset_mv}}
 

@@ -7,6 +7,8 @@ namespace import ::tcltest::*
 set deck [file normalize [file join [file dirname [info script]] .. benches timing_gen.sp]]
 set script [file normalize [file join [file dirname [info script]] .. scripts timing_check.tcl]]
 set edges {15 25 35 45 55 65 75 115}
+# row registered at each edge
+set selected {15 5 25 10 35 10 45 5 55 5 65 10 75 5 115 10}
 
 # PWL of pulses given as {rise fall} pairs in ns, with 0.1 ns edges; low is the idle level
 proc pulses {list {low 0} {high 1.8}} {
@@ -58,7 +60,9 @@ proc stand_ins {access} {
     for {set row 0} {$row < 16} {incr row} {
         set list {}
         if {[dict exists $access rows $row]} { set list [dict get $access rows $row] }
-        lappend lines "Vwl$row wl${row}_s vss [pulses $list]" "Rwl$row wl${row}_s wl$row 10"
+        set high 1.8
+        if {[dict exists $access peaks $row]} { set high [dict get $access peaks $row] }
+        lappend lines "Vwl$row wl${row}_s vss [pulses $list 0 $high]" "Rwl$row wl${row}_s wl$row 10"
     }
     lappend lines \
         "Va2b a2b vss [pulses {{25.25 40}}]" "Va3b a3b vss [pulses {{25.3 40}} 1.8 0]" \
@@ -84,7 +88,7 @@ proc clean {} {
     set edges $::edges
     dict create \
         wl_en [shifted $edges 1.0 3.0] pre_n [shifted $edges 0.5 4.0] sae [shifted $edges 2.5 3.8] \
-        rows [dict create 5 [shifted {15 35 55 75} 1.2 2.9] 10 [shifted {25 45 65 115} 1.2 2.9]] \
+        rows [dict create 5 [shifted {15 45 55 75} 1.2 2.9] 10 [shifted {25 35 65 115} 1.2 2.9]] \
         la_n1 25.35 la_n2 25.4 rst_b [shifted $edges 0.2 6.0] dout {{30 60}}
 }
 
@@ -125,7 +129,7 @@ proc near {values expected} {
     return ok
 }
 
-# an access moved from one edge to another, on wl_en, pre_n and a word line of row 3
+# an access moved from one edge to another, on wl_en, pre_n and the row selected at the later edge
 proc moved {from to} {
     set access [clean]
     foreach line {wl_en pre_n} {
@@ -135,7 +139,8 @@ proc moved {from to} {
     foreach row {5 10} {
         dict set access rows $row [lsearch -all -inline -not -index 0 -real [dict get $access rows $row] [expr {$from + 1.2}]]
     }
-    dict set access rows 3 [list [list [expr {$to + 6.1}] [expr {$to + 6.9}]]]
+    set row [dict get $::selected $to]
+    dict set access rows $row [linsert [dict get $access rows $row] end [list [expr {$to + 6.1}] [expr {$to + 6.9}]]]
     return $access
 }
 
@@ -146,36 +151,56 @@ test timing-bench-clean {one access per edge, known phase timings} -body {
 } -result {{0 0 0 0} ok}
 
 test timing-bench-extra-then-missed {a second access after the 35 ns edge and none after 55 ns} -body {
-    figures [moved 55 35] missed extra
-} -result {1 1}
+    figures [moved 55 35] missed extra wrong_rows
+} -result {1 1 0}
 
 test timing-bench-missed-then-extra {none after the 35 ns edge and a second one after 55 ns} -body {
-    figures [moved 35 55] missed extra
-} -result {1 1}
+    figures [moved 35 55] missed extra wrong_rows
+} -result {1 1 0}
 
 test timing-bench-rising-edge {a pulse that rises before an edge counts in the earlier window} -body {
-    lmap {line rise} {wl_en 46.0 pre_n 45.5 10 46.2} {
+    lmap {line rise} {wl_en 46.0 pre_n 45.5 5 46.2} {
         set access [clean]
-        set key [expr {$line eq 10 ? "rows" : ""}]
+        set key [expr {$line eq 5 ? "rows" : ""}]
         set list [dict get $access {*}$key $line]
         dict set access {*}$key $line [lmap pulse $list {
             expr {[lindex $pulse 0] == $rise ? [list 44.5 [lindex $pulse 1]] : $pulse}
         }]
-        figures $access missed extra
+        figures $access missed extra wrong_rows
     }
-} -result {{1 1} {1 1} {1 1}}
+} -result {{1 1 0} {1 1 0} {1 0 1}}
 
-test timing-bench-every-row {a second word-line pulse on any row is extra} -body {
-    lmap rows {{0 1 2 3 4 5 6 7} {8 9 10 11 12 13 14 15}} {
+test timing-bench-every-row {a pulse on any unselected row is a stray, rows 5 and 10 too} -body {
+    lmap rows {{0 1 2 3 4 6 7 8} {9 11 12 13 14 5 10 15}} {
         set access [clean]
         foreach row $rows edge [lrange $::edges 0 7] {
             set list {}
             if {[dict exists $access rows $row]} { set list [dict get $access rows $row] }
             dict set access rows $row [linsert $list end [list [expr {$edge + 6}] [expr {$edge + 7}]]]
         }
-        figures $access missed extra
+        figures $access missed extra wrong_rows
     }
-} -result {{0 8} {0 8}}
+} -result {{0 0 8} {0 0 8}}
+
+# Two rows opening together counted as one access before the word lines were counted one by one.
+test timing-bench-two-rows {a second row with the selected one, or a glitch past 10% of vdd, is a stray} -body {
+    set together [clean]
+    dict set together rows 3 [list {36.2 37.9}]
+    set glitches {}
+    foreach peak {0.3 0.1} {
+        set access [clean]
+        dict set access rows 12 [list {56.2 56.4}]
+        dict set access peaks 12 $peak
+        lappend glitches [figures $access wrong_rows]
+    }
+    list [figures $together missed extra wrong_rows] $glitches
+} -result {{0 0 1} {1 0}}
+
+test timing-bench-selected-twice {a second pulse on the selected row is extra} -body {
+    set access [clean]
+    dict set access rows 10 [linsert [dict get $access rows 10] end {31.0 31.5}]
+    figures $access missed extra wrong_rows
+} -result {0 1 0}
 
 test timing-bench-slowest-node {the address margin follows the slower of la_n1 and la_n2} -body {
     set access [clean]

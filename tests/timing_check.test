@@ -19,6 +19,7 @@ for {set edge 0} {$edge < 9} {incr edge} {
     set expected [expr {$edge > 0}]
     lappend clean accesses_$edge $expected
     foreach line {wl_en wl pre_n} { lappend clean rises_${line}_$edge $expected }
+    lappend clean stray_$edge 0
 }
 foreach start {set opposite} {
     foreach line {go wl_en wl sae wen pre_n} { lappend clean idle_${start}_$line 0.0 }
@@ -72,8 +73,13 @@ proc near {values expected} {
 }
 
 test timing-clean {a clean run counts nothing} -body {
-    figures {} missed extra read_errors startup_stuck
-} -result {0 0 0 0}
+    figures {} missed extra wrong_rows read_errors startup_stuck
+} -result {0 0 0 0 0}
+
+test timing-stray-rows {unselected rows that rise are counted on every edge, the cleared one too} -body {
+    list [figures {stray_0 1} wrong_rows missed extra] [figures {stray_3 2 stray_8 1} wrong_rows] \
+        [figures {stray_5 1 rises_wl_5 1} wrong_rows extra]
+} -result {{1 0 0} 3 {1 0}}
 
 test timing-extra-then-missed {two accesses on one edge and none on a later one} -body {
     figures {rises_wl_en_3 2 rises_wl_3 2 rises_pre_n_3 2 rises_wl_en_5 0 rises_wl_5 0 rises_pre_n_5 0} missed extra
@@ -133,22 +139,22 @@ test timing-startup {an active line at the end of a start-up is stuck, rst_b whe
 } -result {1 1 2}
 
 test timing-missing-items {a missing item fails and prints no figure} -body {
-    lmap name {edges w_wlf r_la2 rises_pre_n_4 accesses_6 supply read_0_65 idle_opposite_rst_b} {
+    lmap name {edges w_wlf r_la2 rises_pre_n_4 accesses_6 stray_2 supply read_0_65 idle_opposite_rst_b} {
         lassign [run_check [timing_log [list $name drop]]] status output
         list $status [regexp -line {^\w+ = } $output]
     }
-} -result {{1 0} {1 0} {1 0} {1 0} {1 0} {1 0} {1 0} {1 0}}
+} -result {{1 0} {1 0} {1 0} {1 0} {1 0} {1 0} {1 0} {1 0} {1 0}}
 
 test timing-garbled-items {an item that is no number or no count fails} -body {
-    lmap change {{w_bl failed} {r_a3 nan} {rises_wl_3 1.5} {rises_wl_en_2 -1} {accesses_1 x} {idle_set_sae 1.8V}} {
+    lmap change {{w_bl failed} {r_a3 nan} {rises_wl_3 1.5} {rises_wl_en_2 -1} {accesses_1 x} {idle_set_sae 1.8V} {stray_4 0.5}} {
         lindex [run_check [timing_log $change]] 0
     }
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test timing-edges {a log without edges, or with counts past the last edge, fails} -body {
     set changes {}
     dict for {name value} $clean {
-        if {[regexp {^(accesses|rises)_} $name]} { lappend changes $name drop }
+        if {[regexp {^(accesses|rises|stray)_} $name]} { lappend changes $name drop }
     }
     list [lindex [run_check [timing_log [concat $changes {edges 0}]]] 0] \
         [lindex [run_check [timing_log {edges 8}]] 0] [lindex [run_check [timing_log {edges 10}]] 0]

@@ -4,9 +4,9 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/sram16x16_ctrl.sp spice/sram16x16.sp benches/function.sp benches/access.sp benches/energy.sp
 
-.PHONY: all netlists demo test unit signoff plots clean crossings
+.PHONY: all netlists layout demo test unit signoff plots clean crossings
 
-all: netlists
+all: netlists layout
 
 netlists: $(GENERATED)
 
@@ -23,14 +23,25 @@ spice/sram16x16.sp: scripts/top_netlist.tcl
 benches/function.sp benches/access.sp benches/energy.sp &: scripts/macro_benches.tcl
 	tclsh scripts/macro_benches.tcl benches
 
+# the column, drawn by its script; Magic writes the .mag cells and the GDS under build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/column.gds
+
+build/layout/column.gds: $(wildcard layout/*.tcl)
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/column.tcl > magic.log 2>&1 </dev/null
+	@test -s $@ || { cat build/layout/magic.log; echo "layout: no $@"; exit 1; }
+	@grep "^column:" build/layout/magic.log
+
 # write and read the whole array at the typical corner
-demo: netlists
+demo: netlists layout
 	signoff sim signoff/sram16x16.toml function --corner tt
 
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff
@@ -39,7 +50,7 @@ clean:
 	rm -rf build
 
 # datasheet plots (needs gnuplot, for example Debian's gnuplot-nox)
-plots: netlists
+plots: netlists layout
 	signoff sim signoff/sram16x16.toml snm --corner sf_hot --samples 0 --out build/plots/snm
 	signoff sim signoff/sram16x16.toml access --corner tt --out build/plots/access
 	signoff sim signoff/sram16x16.toml write --corner fs_cold --samples 0 --out build/plots/write
@@ -49,11 +60,12 @@ plots: netlists
 # failures too, and the row lines are gathered in build/crossings/summary.txt.
 CROSSING_CORNERS := ss_hot ff_cold ff_low_hot sf_cold fs_hot ss_rc_low ff_rc_high
 CROSSING_BENCHES := snm write write_pulse hold leakage timing offset
+CROSSING_CORES ?= 6
 crossings: netlists
 	mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench $$corner"; \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner -j $(CROSSING_CORES) --out build/crossings/$$bench-$$corner \
 	        > build/crossings/$$bench-$$corner.log 2>&1 || echo "$$bench $$corner: signoff sim failed" >> build/crossings/failed.txt; \
 	done; done
 	grep -H "^row \|^[a-z_]* [a-z_]*: " build/crossings/*.log > build/crossings/summary.txt

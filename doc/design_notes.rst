@@ -93,6 +93,15 @@ Design failures
      - NMOS latch pair lvt and PMOS latch pair 4/0.15 (was regular 5/0.25 and 3/0.2). The gap is
        0 to 0.125 mV at ss and 0 at ff, and the bench now prints both histories, their gap and
        their midpoint (offset bench, 30 samples each, on the working tree before the layout).
+   * - On the first extraction of the drawn column the sense amplifier took 0.95 ns (read 1) and
+       1.14 ns (read 0) from sae to dout at ss, and the offsets from the two stored states were
+       2.3 and -25.9 mV (offset bench on the extracted column, ss, no mismatch).
+     - The NOR output latch raised qn through two series hvt PMOS, and the drawn wiring added
+       5.5 fF on setp and rstp and 7 fF on q and qn. A read whose latch had not flipped when sae
+       fell left dout at its old word.
+     - Each latch node is pulled down directly by its driver and pulled up through an inverter of
+       the other driver, with a weak keeper (0.50 and 0.51 ns at ss on the schematic, offset
+       bench, no mismatch), and the output stage was drawn again, closer to the drivers.
    * - The write driver leaked about 100 nA a column at ff in standby (sizing run).
      - Its data inverter had a regular-Vt PMOS, off with full Vds while din rests high.
      - The PMOS is hvt.

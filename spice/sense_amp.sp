@@ -36,15 +36,24 @@ Xrstp rstp xr xl vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 Xrstn rstp xr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * set-reset latch
-* NOR pair: setp clears qn and reads a 1. PMOS are hvt for standby leakage.
-Xqn1p qnp setp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.42 pd=6.58 ps=3.28
-Xqn2p qn q qnp vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.42 as=0.87 pd=3.28 ps=6.58
-Xqn1n qn setp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xqn2n qn q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xq1p qp rstp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.42 pd=6.58 ps=3.28
-Xq2p q qn qp vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.42 as=0.87 pd=3.28 ps=6.58
-Xq1n q rstp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xq2n q qn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each side is pulled down directly by its own driver and pulled up through an inverter of the
+* other, so a read of either value moves dout after one gate and the buffer. A NOR latch raised
+* qn through two series hvt PMOS, which at ss with the drawn wiring took longer than sae is high.
+Xsip setb setp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsin setb setp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrip rstb rstp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrin rstb rstp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xqu q setb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xqd q rstp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xqnu qn rstb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xqnd qn setp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* keeper
+* long and narrow, so the drivers win at once
+Xkqp q qn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xkqn q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xknp qn q vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xknn qn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output buffer
 Xobp dout qn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -25,6 +25,7 @@ benches/function.sp benches/access.sp benches/energy.sp &: scripts/macro_benches
 
 # the column, drawn by its script; Magic writes the .mag cells and the GDS under build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 layout: build/layout/column.gds
 
 build/layout/column.gds: $(wildcard layout/*.tcl)
@@ -55,6 +56,7 @@ plots: netlists layout
 	signoff sim signoff/sram16x16.toml access --corner tt --out build/plots/access
 	signoff sim signoff/sram16x16.toml write --corner fs_cold --samples 0 --out build/plots/write
 	gnuplot -e "dir='build/plots'" doc/plots/plots.gp
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/column.gds doc/plots/column_layout.png
 
 # Each block's shortest bench once at the crossing corners, outside CI. Every run is logged,
 # failures too, and the row lines are gathered in build/crossings/summary.txt.

@@ -254,116 +254,92 @@ CPU time
      - 23 min 13 s
    * - function, whole run, tt, KLU
      - 13 min
-
-Crossing corners
-----------------
-
-Each block's shortest bench was run once, outside CI, at the crossings that the supply and
-temperature ranges allow beyond the five locked corners, with `signoff sim ... --at temp=T --at
-vdd=V`. The write and snm benches ran 30 mismatch samples, the others none. The offset bench was
-not run at the crossings (the sense amplifier was being redesigned), nor were the whole-macro
-benches (function, access, energy), which are too long for this sweep. The timing bench ran on a
-copy whose output-latch .ic named the sense amplifier's current nodes, the fix that the committed
-deck has since taken. All of it ran on an earlier state of the design than the sign-off run: before
-the sense amplifier's hvt devices (the leakage column), the second buffer on the read-off tap (the
-timing column) and the write-pulse bench's own data source for the other columns (the write_pulse
-column). Those columns are superseded and were not rerun, except the timing bench at sf, -40 C.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Process, temperature, supply
-     - snm mean - 3 sigma (mV)
-     - write flip, worst (ns)
-     - write_pulse ratio
-     - hold upsets, drift (mV)
-     - leakage (uA)
-     - timing, thinnest margin
-   * - ss, 105 C, 1.62 V
-     - 307.2
-     - 0.322
-     - 4.17
-     - 0, 0.11
-     - 0.09
-     - sae_to_wl 0.047 ns
-   * - ss, -40 C, 1.98 V
-     - 394.8 (at 1.98 V)
-     - 0.200
-     - 4.37
-     - 0, 0.03
-     - not run
-     - sae_to_wl 0.018 ns
-   * - ff, -40 C, 1.98 V
-     - 357.4 (at 1.98 V)
-     - 0.140
-     - 4.76
-     - 0, 0.12
-     - not run
-     - wen_to_pre 0.106 ns, sae_to_wl 0.013 ns
-   * - ff, 105 C, 1.62 V
-     - 292.4
-     - 0.210
-     - 4.64
-     - 0, 0.60
-     - 2.92 (misses the 2 uA stretch limit)
-     - sae_to_wl 0.047 ns
-   * - ff, -40 C, 1.62 V
-     - 321.1
-     - 0.200
-     - 5.14
-     - 0, 0.005
-     - not run
-     - sae_to_wl 0.015 ns
-   * - sf, -40 C, 1.62 V
-     - 254.5
-     - 0.290
-     - 3.42
-     - 0, 0.03
-     - not run
-     - sae_to_wl 0.006 ns
-   * - sf, 105 C, 1.98 V
-     - 265.3 (at 1.98 V)
-     - 0.185
-     - 4.28
-     - 0, 1.04
-     - 0.32
-     - sae_to_wl 0.020 ns
-   * - fs, 105 C, 1.62 V
-     - 347.5
-     - 0.267
-     - 4.13
-     - 0, 0.25
-     - 1.45
-     - sae_to_wl 0.048 ns
-   * - fs, -40 C, 1.98 V
-     - 432.5 (at 1.98 V)
-     - 0.164
-     - 4.37
-     - 0, 0.02
-     - not run
-     - sae_to_wl 0.039 ns
-   * - tt, -40 C, 1.8 V
-     - 324.6 (at 1.62 V)
-     - 0.196
-     - 4.69
-     - 0, 0.01
-     - not run
-     - sae_to_wl 0.016 ns
-   * - tt, 105 C, 1.8 V
-     - 301.7 (at 1.62 V)
-     - 0.214
-     - 4.25
-     - 0, 0.28
-     - 0.66
-     - sae_to_wl 0.030 ns
-
-Every row held at every crossing but the stretch leakage row (since met, see Missed rows). The
-thinnest timing margin was the word line falling only 6 ps after sae at sf, -40 C. A second buffer
-on the read-off tap has since made it 68 ps there (timing bench, sf at -40 C, schematic); the other
-crossings were not rerun after that change.
    * - function, whole run, ss, KLU
      - 16 min 50 s
    * - offset, 30 samples, one corner
      - about 9 min (2 cores, 4.5 min wall)
    * - timing, one corner
      - 2 to 3 min
+
+Crossing corners
+----------------
+
+Each block's shortest bench was run once, outside CI, at the corners that the supply, temperature
+and passive ranges allow beyond the five locked ones, with `make crossings` on commit 5588727 (the
+schematic, before the column was drawn). snm, write, write_pulse and offset ran their 30 mismatch
+samples, the others none. The whole-macro benches (function, access, energy) are too long for the
+sweep and were not run. The schematic has no kit resistors and its wire capacitors are estimates
+that do not follow the cap corners, so the two passive crossings (ss with res and cap low, ff with
+res and cap high) differ from ss and ff only where the bench's own kit cells see the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - snm mean - 3 sigma at 1.62 V (mV)
+     - write flip, worst (ns)
+     - write_pulse ratio, least
+     - hold drift, worst (mV)
+     - leakage (uA)
+     - offset sigma, gap, mean (mV)
+     - timing, thinnest margin
+   * - ss, 105 C, 1.62 V
+     - 307.2
+     - 0.322
+     - 3.94
+     - 0.10
+     - 0.011
+     - 6.25, 0, -0.68
+     - sae_to_wl 0.121 ns
+   * - ff, -40 C, 1.98 V
+     - 321.1
+     - 0.140
+     - 4.54
+     - 0.09
+     - 0.005
+     - 5.92, 0, -0.60
+     - sae_to_wl 0.037 ns
+   * - ff, 105 C, 1.62 V
+     - 292.4
+     - 0.210
+     - 4.47
+     - 0.55
+     - 0.060
+     - 6.28, 0, -0.70
+     - sae_to_wl 0.100 ns
+   * - sf, -40 C, 1.62 V
+     - 254.5
+     - 0.290
+     - 4.78
+     - 0.07
+     - 0.003
+     - 5.36, 0, -0.54
+     - sae_to_wl 0.068 ns
+   * - fs, 105 C, 1.62 V
+     - 347.5
+     - 0.267
+     - 3.83
+     - 0.25
+     - 0.042
+     - 6.10, 0, -0.64
+     - bl_to_wl 0.209 ns
+   * - ss, -40 C, 1.62 V, res and cap low
+     - 322.0
+     - 0.320
+     - 4.63
+     - 0.05
+     - 0.003
+     - 5.36, 0, -0.52
+     - sae_to_wl 0.116 ns
+   * - ff, 105 C, 1.98 V, res and cap high
+     - 292.4
+     - 0.157
+     - 4.32
+     - 0.76
+     - 0.080
+     - 6.74, 0, -0.74
+     - bl_to_wl 0.145 ns
+
+Every row of those benches held at every crossing: no upsets in the write and hold benches, no
+missed, extra or stray access and no wrong read in the timing bench, and every write regenerated to
+99.98% or more. The thinnest timing margin is the word line falling 37 ps after sae at ff, -40 C.

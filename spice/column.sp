@@ -24,8 +24,4 @@ Xcell15 bl blb wl15 vdd vss bitcell
 Xpre bl blb pre_n vdd precharge
 Xwd bl blb din wen vdd vss write_driver
 Xsa bl blb sae dout vdd vss sense_amp
-
-* bit-line wire, about 70 um of metal 2 at 0.14 fF/um
-Cwbl bl vss 10f
-Cwblb blb vss 10f
 .ends column

@@ -29,6 +29,13 @@ proc fmt {t} {
     return [format %.12g [expr {round($t * 1e12) * 1e-12}]]
 }
 
+# An inner net of column c. The columns are simulated from the flat extraction of the drawn column,
+# whose nets are named instance_net (xcell3_q), and signoff rewrites a probe path only where the deck
+# itself instantiates the column, so these decks name the nets as the extraction does.
+proc column_net {c instance net} {
+    return "xdut.xcol$c.${instance}_$net"
+}
+
 proc bit {word c} {
     return [expr {($word >> $c) & 1}]
 }
@@ -113,8 +120,8 @@ proc initial_state {out rows dout_word} {
         set line ".ic"
         for {set c 0} {$c < 16} {incr c} {
             set q [bit $word $c]
-            append line " v(xdut.xcol$c.xcell$r.q)=[expr {$q ? "{vdd}" : 0}]"
-            append line " v(xdut.xcol$c.xcell$r.qb)=[expr {$q ? 0 : "{vdd}"}]"
+            append line " v([column_net $c xcell$r q])=[expr {$q ? "{vdd}" : 0}]"
+            append line " v([column_net $c xcell$r qb])=[expr {$q ? 0 : "{vdd}"}]"
         }
         puts $out $line
         incr r
@@ -122,8 +129,8 @@ proc initial_state {out rows dout_word} {
     set line ".ic"
     for {set c 0} {$c < 16} {incr c} {
         set d [bit $dout_word $c]
-        append line " v(xdut.xcol$c.xsa.q)=[expr {$d ? "{vdd}" : 0}]"
-        append line " v(xdut.xcol$c.xsa.qn)=[expr {$d ? 0 : "{vdd}"}]"
+        append line " v([column_net $c xsa q])=[expr {$d ? "{vdd}" : 0}]"
+        append line " v([column_net $c xsa qn])=[expr {$d ? 0 : "{vdd}"}]"
     }
     puts $out $line
 }
@@ -132,7 +139,7 @@ proc cell_nodes {} {
     set nodes {}
     for {set c 0} {$c < 16} {incr c} {
         for {set r 0} {$r < 16} {incr r} {
-            lappend nodes v(xdut.xcol$c.xcell$r.q)
+            lappend nodes v([column_net $c xcell$r q])
         }
     }
     return $nodes
@@ -178,7 +185,7 @@ proc cell_samples {out count} {
     puts $out "  while c < 16"
     puts $out "    set rs = \"\$&r\""
     puts $out "    set cs = \"\$&c\""
-    puts $out "    let state = v(xdut.xcol{\$cs}.xcell{\$rs}.q)"
+    puts $out "    let state = v(xdut.xcol{\$cs}.xcell{\$rs}_q)"
     puts $out "    let k = 0"
     puts $out "    while k < [expr {$count + 1}]"
     puts $out "      let sample\[k\] = state\[idx\[k\]\]"
@@ -393,7 +400,7 @@ proc energy_deck {file seed} {
         puts $out "let joules$k = -supply * charge$k"
         puts $out "echo energy $k \$&joules$k >> samples.txt"
         for {set c 0} {$c < 16} {incr c} {
-            puts $out "let state\[$c\] = v(xdut.xcol$c.xcell$row.q)\[idx\[[expr {$k + 1}]\]\]"
+            puts $out "let state\[$c\] = v([column_net $c xcell$row q])\[idx\[[expr {$k + 1}]\]\]"
         }
         puts $out "echo row $k $row $word \$&state >> samples.txt"
     }

@@ -42,8 +42,10 @@ demo: netlists layout
 unit:
 	tclsh tests/all.tcl
 
+# Each whole-macro run takes about 3 GB, so six at a time stay inside a 24 GB machine.
+SIGNOFF_CORES ?= 6
 signoff: netlists layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(SIGNOFF_CORES) || exit 1; done
 
 test: unit signoff
 

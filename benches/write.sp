@@ -127,11 +127,44 @@ meas tran diff2 find stored at=$&tsettle2
 let settled1 = 100 * diff1 / supply
 let settled2 = -100 * diff2 / supply
 
+* cell nodes as plain vectors for the loops below, because a probe path that the loop
+* builds from its index is one that signoff cannot map onto the extracted column
+let q1 = v(xcol.xcell1.q)
+let qb1 = v(xcol.xcell1.qb)
+let q2 = v(xcol.xcell2.q)
+let qb2 = v(xcol.xcell2.qb)
+let q3 = v(xcol.xcell3.q)
+let qb3 = v(xcol.xcell3.qb)
+let q4 = v(xcol.xcell4.q)
+let qb4 = v(xcol.xcell4.qb)
+let q5 = v(xcol.xcell5.q)
+let qb5 = v(xcol.xcell5.qb)
+let q6 = v(xcol.xcell6.q)
+let qb6 = v(xcol.xcell6.qb)
+let q7 = v(xcol.xcell7.q)
+let qb7 = v(xcol.xcell7.qb)
+let q8 = v(xcol.xcell8.q)
+let qb8 = v(xcol.xcell8.qb)
+let q9 = v(xcol.xcell9.q)
+let qb9 = v(xcol.xcell9.qb)
+let q10 = v(xcol.xcell10.q)
+let qb10 = v(xcol.xcell10.qb)
+let q11 = v(xcol.xcell11.q)
+let qb11 = v(xcol.xcell11.qb)
+let q12 = v(xcol.xcell12.q)
+let qb12 = v(xcol.xcell12.qb)
+let q13 = v(xcol.xcell13.q)
+let qb13 = v(xcol.xcell13.qb)
+let q14 = v(xcol.xcell14.q)
+let qb14 = v(xcol.xcell14.qb)
+let q15 = v(xcol.xcell15.q)
+let qb15 = v(xcol.xcell15.qb)
+
 * other cells of the column, state at the start and at the end
 let n = length(time)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let start = v(xcol.xcell{$k}.q)[0] - v(xcol.xcell{$k}.qb)[0]
-  let final = v(xcol.xcell{$k}.q)[n-1] - v(xcol.xcell{$k}.qb)[n-1]
+  let start = q{$k}[0] - qb{$k}[0]
+  let final = q{$k}[n-1] - qb{$k}[n-1]
   echo "cell_start_$k = $&start"
   echo "cell_end_$k = $&final"
 end

@@ -3,8 +3,8 @@ Design notes
 
 These notes keep what we learned while building the macro: the facts that sized it, each design
 failure with its cause and fix, every attempt on a missed row, and the CPU time of the benches.
-Every figure comes from the schematic and names the bench and corner that made it. None comes
-from a model or an extracted layout yet. The figures of the design failures and of the attempts
+Every figure names the bench and corner that made it and says whether it comes from the schematic
+or from the extracted column. None comes from a model yet. The figures of the design failures and of the attempts
 were read off single runs made while designing, on the design of that time, with the bench named
 where the run was one of the project's benches; those runs are not kept, and only the sign-off
 run's figures are remade by CI.
@@ -72,6 +72,70 @@ Bit-line capacitance is 42 fF at fs_cold and 40 fF at tt, and one cell's read cu
 precharged bit line is 76 uA at fs_cold and 97 uA at tt. Both come from one-off ngspice runs on the
 column during its sizing (the capacitance from a ramp with the column idle); those decks are not
 kept in the repository, so the two figures are not remade by any run here.
+
+Layout
+------
+
+The column is drawn by layout/column.tcl in Magic from the kit's device generators, under the
+logic rules. It is a stack of four blocks that abut with no routing between them: the sense
+amplifier at the bottom, the write driver, the sixteen cells and the precharge at the top. Every
+block is 6.00 um wide and carries the same five vertical metal2 tracks (vss, bl, vdd, blb, vss),
+mirror-symmetric about the centre line, so bl and blb have the same neighbours and the same vias
+over the whole column. Word lines run across each cell on metal3 and the control lines on metal1,
+all reaching the left edge where the decoder and the timing generator sit. The instances keep the
+schematic's names (Xcell0 to Xcell15, Xwd, Xpre, Xsa) and q and qb are labelled in the cell, so the
+flat extraction keeps the nets that the benches probe (xcell3_q).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Height (um)
+     - Area (um^2)
+     - Arrangement
+   * - bitcell
+     - 3.19
+     - 19.14
+     - Odd rows are flipped, so neighbours share the supply rail, the n-well strip and the well
+       tap. Each tail shares its drain contact with its pull-down. Both tails sit on the side of
+       the bit line that gates them.
+   * - sixteen cells
+     - 51.04
+     - 306.2
+     - Both ends of the array are the cell's bottom edge, which keeps clear of the blocks above
+       and below.
+   * - precharge
+     - 2.79
+     - 16.7
+     - The pull-ups lie under the bit-line tracks, the equaliser between them, on one pre_n poly
+       line.
+   * - write driver
+     - 5.59
+     - 33.5
+     - The two 2 um stacks are mirror images about the centre line; the keeper's cross-coupling
+       runs on metal3.
+   * - sense amplifier
+     - 37.73
+     - 226.4
+     - The input pair is eight 2 um fingers in two rows (inr inl inl inr over inl inr inr inl), so
+       a half turn maps the pair and its wiring onto itself. The latch pairs are mirror images
+       side by side. The output stage sits above, one half on each side of the centre line.
+   * - column
+     - 97.15
+     - 582.9
+     - 6.00 um wide; DRC clean in KLayout's deck and Magic's full rules, LVS matched
+       (`signoff run signoff/column.toml`).
+
+The cell is large for an SRAM cell because it is drawn under the logic rules from generated
+devices, each with its own contacts, and eight devices sit in one row pair. The sense amplifier is
+39% of the column, so a longer column (the 64-row bank) shares it better.
+
+Only one column is drawn. Two columns placed side by side at the 6.00 um pitch fail DRC on their
+common edge (the precharge n-wells come 1.2 um apart, the corner taps of the precharge and the
+metal1 of the control lines clash), and pre_n, wen and sae do not yet run through to the right
+edge, so the sixteen columns of the macro are not yet a drawn array. The kit's sky130_sram_macros
+folder on Magic's search path holds cells named sense_amp and write_driver, so the scripts create
+those cells in memory and never load the kit's.
 
 Design failures
 ---------------

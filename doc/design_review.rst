@@ -187,8 +187,10 @@ what the benches could see.
        few millivolts would pass.
      - serious
      - The cause was slow regeneration at ss and -40 C, not the output latch's load (see the
-       design notes). The NMOS latch pair is lvt and the PMOS pair 4/0.15. The bench prints
-       both offsets, their gap and midpoint, and offset_mv is the history further from zero.
+       design notes). The NMOS latch pair is lvt and the PMOS pair 4/0.15, and on the extracted
+       column the output latch is driven directly from both sides so that it flips inside the
+       sae pulse. The bench prints both offsets, their gap and midpoint, and offset_mv is the
+       history further from zero.
      - offset_history_gap (at most 1 mV, every sample, every corner), sense_offset on the worse
        history; tests/offset_bench.test has a stand-in with a 14 mV gap.
    * - R2

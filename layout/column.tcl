@@ -15,10 +15,17 @@ precharge::draw
 write_driver::draw
 sense_amp::draw
 
-proc place {cell name y} {
+proc place {cell name y {flipped 0}} {
     box 0um ${y}um 0um ${y}um
     getcell $cell
     identify $name
+    if {$flipped} {
+        upsidedown
+        select cell $name
+        set bottom [lindex [box values] 1]
+        set target [expr {round($y * 200)}]
+        move n [expr {($target - $bottom) / 200.0}]um
+    }
     select clear
 }
 
@@ -36,8 +43,10 @@ load column
 edit
 
 # stack
+# The sense amplifier stands upside down, with its input pair next to the write driver, so
+# the bit lines stop at the input pair.
 set y 0
-place sense_amp Xsa $y
+place sense_amp Xsa $y 1
 set sense_y $y
 set y [expr {$y + $sense_amp::height}]
 place write_driver Xwd $y
@@ -55,9 +64,13 @@ for {set row 0} {$row < 16} {incr row} {
     pin wl$row $layer $x [expr {$array_y + $offset}]
 }
 foreach {name block origin} [list pre_n precharge $precharge_y wen write_driver $driver_y \
-        din write_driver $driver_y sae sense_amp $sense_y dout sense_amp $sense_y] {
+        din write_driver $driver_y] {
     lassign [dict get [set ${block}::pins] $name] layer x offset
     pin $name $layer $x [expr {$origin + $offset}]
+}
+foreach name {sae dout} {
+    lassign [dict get $sense_amp::pins $name] layer x offset
+    pin $name $layer $x [expr {$sense_y + $sense_amp::height - $offset}]
 }
 set middle [expr {$array_y + 8 * $bitcell::height}]
 pin bl metal2 1.45 $middle

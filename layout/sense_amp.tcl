@@ -1,7 +1,7 @@
 # Sense amplifier block of the sram16x16 column
 namespace eval sense_amp {
     variable width 6.00
-    variable height 46.20
+    variable height 38.16
     variable pins {}
     variable mirror 0
 
@@ -318,6 +318,9 @@ namespace eval sense_amp {
         mcon 3.00 $yjog
         put locali 2.50 [expr {$ttop - 0.10}] 3.50 [expr {$yjog + 0.10}]
         put locali 2.60 $ttop 3.40 $ys1
+        # The spine runs on above the upper row as a stub, so that it passes the
+        # gate bars of both rows alike. Without it bl took 0.04 fF more to tail.
+        put locali 2.60 $ys1 3.40 [expr {$yshield1 - 0.30}]
         set mirror 1
         set ygin $yshield1
 
@@ -342,13 +345,15 @@ namespace eval sense_amp {
         rect metal1 1.92 $nbot 2.15 [expr {$ydn + 0.12}]
         rect metal1 0.05 [expr {$ydn - 0.12}] 2.36 [expr {$ydn + 0.12}]
         stack 2.20 $ydn
-        rect metal3 2.035 $yi0 2.365 $ydn
+        # both risers start at the foot of dl's via pad, so dl and dr have the
+        # same length of metal3
+        rect metal3 2.035 [expr {$yi0 - 0.165}] 2.365 $ydn
         rect metal1 0.05 $ydn 0.51 $ntop
 
         # pmos cross-coupled pair, gates below
         set wp 2.0
         set ygate $padn
-        set ycross [expr {$ygate + 0.55}]
+        set ycross [expr {$ygate + 0.83}]
         set yp [expr {$ycross + 0.55 + 0.35 + $wp / 2}]
         device Xpl_0 Xpr_0 sky130_fd_pr__pfet_01v8 $wp 0.15 bot 0.90 $yp
         set padp [device Xpl_1 Xpr_1 sky130_fd_pr__pfet_01v8 $wp 0.15 bot 1.95 $yp]
@@ -356,15 +361,18 @@ namespace eval sense_amp {
         set ypgate $padp
 
         # Cross-coupling, xr to the left gates on a metal1 bar level with the nmos
-        # gate contacts, xl to the right ones on a metal1 bar higher up. Both nets
-        # stay on metal1 here, because xl on li took 0.06 fF more to vss than xr and
-        # that alone moved the offset by about 1 mV.
+        # gate contacts, xl to the right ones on a metal1 bar higher up, with a vdd
+        # line between the two bars. Both nets stay on metal1 here, because xl on
+        # li took 0.06 fF more to vss than xr and that alone moved the offset by
+        # about 1 mV.
         set mirror 0
         put metal1 0.52 [expr {$ygate - 0.115}] 3.71 [expr {$ygate + 0.115}]
         put metal1 0.755 $ygate 1.045 $ypgate
         put metal1 1.805 $ygate 2.095 $ypgate
         stack 3.55 $ygate
         put metal1 2.29 [expr {$ycross - 0.115}] 5.45 [expr {$ycross + 0.115}]
+        put metal1 2.25 [expr {$ygate + 0.30}] 3.75 [expr {$ygate + 0.53}]
+        via1_track 3.00 [expr {$ygate + 0.415}]
         stack 2.45 $ycross
         foreach x {4.05 5.10} {
             put metal1 [expr {$x - 0.115}] $ycross [expr {$x + 0.115}] $ypgate
@@ -390,8 +398,8 @@ namespace eval sense_amp {
         set yxlp [expr {$yvdd + 0.25}]
         rect metal1 1.005 $ptop 1.235 [expr {$yxlp + 0.12}]
         rect metal1 1.615 $ptop 1.845 [expr {$yxlp + 0.12}]
-        rect metal1 1.005 [expr {$yxlp - 0.16}] 2.61 [expr {$yxlp + 0.16}]
-        stack 2.45 $yxlp
+        rect metal1 1.005 [expr {$yxlp - 0.16}] 2.36 [expr {$yxlp + 0.16}]
+        stack 2.20 $yxlp
         rect metal3 2.035 $ystack_n 2.365 $yxlp
         set ydlp [expr {$yxlp + 0.50}]
         rect metal1 0.05 $ydn 0.20 [expr {$ydlp + 0.12}]
@@ -409,12 +417,17 @@ namespace eval sense_amp {
         rect locali 1.56 $rbot 1.73 [expr {$yvdd - 0.17}]
         rect metal1 1.97 $rbot 2.20 $yxlp
         # Each half takes sae up its own riser, so the upper bar stops short of
-        # the middle and stays clear of the xl/xr crossover above it.
+        # the middle and stays clear of the xl/xr crossover above it. The risers
+        # run over the vss tracks. Over the outer devices they took about 0.15 fF
+        # more from each of dl and xl, and not evenly.
         set ysae1 $padr
-        rect metal1 0.00 [expr {$ysae1 - 0.115}] 2.05 [expr {$ysae1 + 0.115}]
+        rect metal1 0.00 [expr {$ysae1 - 0.115}] 2.01 [expr {$ysae1 + 0.115}]
         stack 0.85 $ysae0
         stack 0.85 $ysae1
-        rect metal3 0.685 $ysae0 1.015 $ysae1
+        foreach y [list $ysae0 $ysae1] {
+            rect metal3 0.15 [expr {$y - 0.165}] 1.015 [expr {$y + 0.165}]
+        }
+        rect metal3 0.15 $ysae0 0.45 $ysae1
 
         # nwell over the pmos and resets, with its tap at the centre
         set mirror 0
@@ -432,21 +445,45 @@ namespace eval sense_amp {
         set na 0.70
         set pb 2.10
         set ytop_core [expr {$ysae1 + 0.115}]
-        set ycross_xl [expr {$ytop_core + 0.30}]
+        # The lower crossover line (xl) is kept 0.45 um above the sae bars. At
+        # 0.30 it took 0.004 fF more from sae than xr, worth about 0.15 mV.
+        set ycross_xl [expr {$ytop_core + 0.45}]
         set yshield [expr {$ycross_xl + 0.415}]
         set ycross_xr [expr {$yshield + 0.415}]
         set ygate_l [expr {$ycross_xr + 0.415}]
 
-        # xl and xr cross over at two heights, xl on the lower line, with a vdd
-        # line between them that both overlap by the same length
+        # xl and xr risers on metal3
         set mirror 1
         rect metal3 2.035 $yxlp 2.365 [expr {$ygate_l + 0.165}]
-        foreach y [list $ystack_n $yxlp $ycross_xl] {
+        foreach y [list $ystack_n $ygate_l] {
             rect metal3 2.035 [expr {$y - 0.165}] 2.615 [expr {$y + 0.165}]
         }
-        rect metal3 2.035 [expr {$ygate - 0.165}] 2.615 [expr {$ycross + 0.165}]
-        rect metal3 2.035 [expr {$ycross_xr - 0.165}] 2.615 [expr {$ygate_l + 0.165}]
+
+        # Where a stack serves only one of the nets, only that net gets the stub
+        # out to it. Mirrored dummy stubs faced each other across 0.77 um and
+        # coupled xl to xr, which slowed the latch at ss.
         set mirror 0
+        put metal3 2.035 [expr {$ycross - 0.165}] 2.615 [expr {$ycross + 0.165}]
+        put metal3 3.385 [expr {$ygate - 0.165}] 3.965 [expr {$ygate + 0.165}]
+        put metal3 2.035 [expr {$ycross_xl - 0.165}] 2.615 [expr {$ycross_xl + 0.165}]
+        put metal3 3.385 [expr {$ycross_xr - 0.165}] 3.965 [expr {$ygate_l + 0.165}]
+
+        # vdd between the risers, on metal3 over the track and on metal1 between
+        # the stacks
+        foreach {y1 y2} [list [expr {$yi0 - 0.2}] [expr {$ystack_n - 0.465}] \
+                [expr {$ystack_n + 0.465}] [expr {$ygate - 0.465}] \
+                [expr {$ycross + 0.465}] [expr {$ycross_xl - 0.465}]] {
+            put metal3 2.85 $y1 3.15 $y2
+            for {set y [expr {$y1 + 0.5}]} {$y < $y2 - 0.3} {set y [expr {$y + 1.5}]} {
+                via2 3.00 $y
+            }
+        }
+        put metal1 2.75 [expr {$ystack_n - 0.16}] 3.25 [expr {$ystack_n + 0.16}]
+        via1_track 3.00 $ystack_n
+        put metal1 2.75 [expr {$yvdd - 0.245}] 3.25 [expr {$yxlp + 0.16}]
+
+        # xl and xr cross over at two heights, xl on the lower line, with a vdd
+        # line between them that both overlap by the same length
         put metal1 2.15 [expr {$yshield - 0.115}] 3.85 [expr {$yshield + 0.115}]
         via1_track 3.00 $yshield
         put metal1 2.29 [expr {$ycross_xl - 0.115}] 4.235 [expr {$ycross_xl + 0.115}]
@@ -578,9 +615,16 @@ namespace eval sense_amp {
         label_at q metal1 2.60 $yq
 
         # tracks
+        # The column places this block upside down, so y = 0 meets the write driver. The
+        # bit-line tracks end just past the upper input row, because the 28 um of track
+        # above it would only add load to every write and read.
         set height [expr {ceil(($yrail + 0.42 + 0.35) * 100 - 1e-6) / 100.0}]
-        foreach {x1 x2} {0.00 0.40 1.30 1.60 2.80 3.20 4.40 4.70 5.60 6.00} {
+        foreach {x1 x2} {0.00 0.40 2.80 3.20 5.60 6.00} {
             put metal2 $x1 0 $x2 $height
+        }
+        set ybit [expr {$pout1 + 0.40}]
+        foreach {x1 x2} {1.30 1.60 4.40 4.70} {
+            put metal2 $x1 0 $x2 $ybit
         }
         set pins [dict create \
             bl [list metal2 1.45 0.20] \

@@ -20,7 +20,7 @@ set autoscale
 
 # read of row 10 at tt, whole macro
 set output "doc/plots/read.png"
-set title "Read of row 10 (cycle 5), column 0, tt, schematic"
+set title "Read of row 10 (cycle 5), column 0, tt, extracted column"
 set key right center
 set xlabel "time (ns)"
 set ylabel "V"
@@ -37,7 +37,7 @@ set key default
 
 # write of cell 0 at fs_cold, 1 over 0
 set output "doc/plots/write.png"
-set title "Write of 1 over 0, column cell 0, fs_cold, schematic, no mismatch"
+set title "Write of 1 over 0, column cell 0, fs_cold, extracted column, no mismatch"
 set key right center
 set xlabel "time (ns)"
 set ylabel "V"

@@ -4,7 +4,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/sram16x16_ctrl.sp spice/sram16x16.sp benches/function.sp benches/access.sp benches/energy.sp
 
-.PHONY: all netlists layout demo test unit signoff plots clean crossings
+.PHONY: all netlists layout demo test unit signoff plots clean crossings bitline
 
 all: netlists layout
 
@@ -65,7 +65,8 @@ plots: netlists layout
 CROSSING_CORNERS := ss_hot ff_cold ff_low_hot sf_cold fs_hot ss_rc_low ff_rc_high
 CROSSING_BENCHES := snm write write_pulse hold leakage timing offset
 CROSSING_CORES ?= 6
-crossings: netlists
+crossings: netlists layout
+	rm -rf build/crossings
 	mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench $$corner"; \
@@ -74,3 +75,10 @@ crossings: netlists
 	done; done
 	grep -H "^row \|^[a-z_]* [a-z_]*: " build/crossings/*.log > build/crossings/summary.txt
 	cat build/crossings/summary.txt
+
+# bit-line capacitance of the extracted and of the schematic column, outside CI
+bitline: layout
+	for corner in tt fs_cold; do \
+	    signoff sim signoff/column.toml bitline --corner $$corner --out build/bitline/extracted-$$corner; \
+	    signoff sim signoff/column.toml bitline --corner $$corner --schematic --out build/bitline/schematic-$$corner; \
+	done

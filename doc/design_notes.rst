@@ -68,10 +68,13 @@ Sizing
        at ff (timing bench, sign-off run of 471cf81); 0.458 ns in the whole macro (access bench,
        same run)
 
-Bit-line capacitance is 42 fF at fs_cold and 40 fF at tt, and one cell's read current into a
-precharged bit line is 76 uA at fs_cold and 97 uA at tt. Both come from one-off ngspice runs on the
-column during its sizing (the capacitance from a ramp with the column idle); those decks are not
-kept in the repository, so the two figures are not remade by any run here.
+The bit line carries 58.9 fF on the extracted column at tt and 59.0 fF at fs_cold, against
+30.6 fF of devices on the schematic, to which the schematic used to add a 10 fF wire estimate
+(bitline bench, from the charge of a full swing with the column idle, run by `make bitline` on
+the circuits of commit ae3cf66, extracted and schematic; no row judges it, so CI does not run it). One cell's read
+current into a precharged bit line is 76 uA at fs_cold and 97 uA at tt, from a one-off ngspice run
+on the schematic column during its sizing. That deck is not kept, so this figure is not remade by
+any run here.
 
 Layout
 ------
@@ -115,14 +118,16 @@ flat extraction keeps the nets that the benches probe (xcell3_q).
      - The two 2 um stacks are mirror images about the centre line; the keeper's cross-coupling
        runs on metal3.
    * - sense amplifier
-     - 37.73
-     - 226.4
+     - 38.16
+     - 229.0
      - The input pair is eight 2 um fingers in two rows (inr inl inl inr over inl inr inr inl), so
        a half turn maps the pair and its wiring onto itself. The latch pairs are mirror images
-       side by side. The output stage sits above, one half on each side of the centre line.
+       side by side. The output stage sits on the far side, one half on each side of the centre
+       line. The block is placed upside down, so the input pair is next to the write driver and
+       the bit-line tracks end just past it.
    * - column
-     - 97.15
-     - 582.9
+     - 97.58
+     - 585.5
      - 6.00 um wide; DRC clean in KLayout's deck and Magic's full rules, LVS matched
        (`signoff run signoff/column.toml`).
 
@@ -166,6 +171,22 @@ Design failures
      - Each latch node is pulled down directly by its driver and pulled up through an inverter of
        the other driver, with a weak keeper (0.50 and 0.51 ns at ss on the schematic, offset
        bench, no mismatch), and the output stage was drawn again, closer to the drivers.
+   * - The first sign-off run on the extracted column (commit 324840b) lost two function runs and
+       one access run, each ended by the kernel.
+     - Each whole-macro ngspice run holds about 3 GB, since every kit device instance carries its
+       own copy of the binned models, and eight runs at once exceed the 24 GB of the machine.
+     - make test runs signoff with six cores.
+   * - The whole-macro decks stopped at their first .ic line on the extracted column.
+     - signoff maps a probe path such as xcol.xcell5.q onto the flat extraction (xcell5_q) only
+       where the deck instantiates the column itself. In the macro decks the columns sit one
+       level down, under xdut.
+     - scripts/macro_benches.tcl names the inner nets of a column as the extraction does
+       (xdut.xcol3.xcell5_q). Those decks now need the extracted column and no longer run on the
+       schematic one (signoff sim --schematic).
+   * - The write and hold benches gave no figure on the extracted column.
+     - Their loops built probe paths from the loop index, which signoff cannot map.
+     - The decks copy each cell node into a plain vector once, by its literal path, and the loops
+       index those.
    * - The write driver leaked about 100 nA a column at ff in standby (sizing run).
      - Its data inverter had a regular-Vt PMOS, off with full Vds while din rests high.
      - The PMOS is hvt.
@@ -234,6 +255,17 @@ Design failures
 Missed rows
 -----------
 
+write_energy (6 pJ at tt)
+  Attempt 1: the first extraction of the column, 6.231 pJ (energy bench, tt, sign-off run of
+  324840b). The bit line carries 58.9 fF on the extraction against 30.6 fF of devices on the
+  schematic (bitline bench, tt), and the schematic's 10 fF wire estimate was far short of the
+  28 fF that the drawn tracks add. Attempt 2: the sense amplifier placed upside down, with its
+  input pair next to the write driver and the bit-line tracks ending at the pair, and its
+  wiring balanced (bit-line wiring 31.4 fF down to 26.8 fF, read from the extraction):
+  5.975 pJ (energy bench, tt, extracted column, commit ae3cf66). The row is met with 0.4% to
+  spare. Further savings would come from the sixteen tail gates on each bit line or a narrower
+  input pair, neither tried yet.
+
 standby_leakage (stretch, 2 uA at ff)
   Attempt 1: the first write driver, 6.17 uA (leakage bench, ff). Per column at ff, the 16 cells
   drew 2.4 nA, the write driver about 38 nA and the sense amplifier about 350 nA. Attempt 2: hvt
@@ -286,44 +318,114 @@ Sense amplifier targets
        - 0.65 / 0.75
        - 7.1 mV (30 samples)
 
-  The offset of the kept version over 30 samples is 7.10 mV sigma at tt, 6.13 at ss, 8.04 at ff,
-  7.63 at sf_hot and 6.16 at fs_cold, with a mean within 1 mV (offset bench, sign-off run of
-  471cf81). In the same run its 30 samples took 0.64 to 0.68 ns (read 1) and 0.72 to 0.77 ns (read
-  0) at ss, and 0.50 to 0.53 and 0.57 to 0.60 ns at fs_cold. Getting near 5 mV would take larger
-  latch pairs, which cost 0.1 to 0.3 ns (versions 3 and 4). The read 0 is 0.1 ns slower than the
-  read 1, because qn rises through the NOR latch's two series hvt PMOS. A direct pull-up on qn
-  from an inverted rstp should close most of that gap, and is the next thing to try.
+  The offset of the kept version over 30 samples was 7.10 mV sigma at tt, 6.13 at ss, 8.04 at ff,
+  7.63 at sf_hot and 6.16 at fs_cold, with a mean within 1 mV (offset bench, schematic, sign-off
+  run of 471cf81). Its read 0 was 0.1 ns slower than its read 1, because qn rose through the NOR
+  latch's two series hvt PMOS.
+
+  Two changes followed (see Design failures): the NMOS latch pair became lvt and the PMOS pair
+  4/0.15, so that a sub-millivolt input is decided inside the sae pulse at ss, and the NOR latch
+  gave way to a latch driven directly from both sides, so that it flips in one gate. On the
+  extracted column the 30 samples now take 0.69 to 0.74 ns (read 1) and 0.73 to 0.79 ns (read 0)
+  at ss, and 0.53 to 0.56 and 0.57 to 0.60 ns at fs_cold, with a 60 mV split. The offset sigma is
+  at most 6.06 mV (ff) and the mean -0.58 to -0.84 mV (offset bench, sign-off run of ae3cf66). The
+  plan's 0.65 ns from sae to dout is still missed at ss on the extraction; read access keeps
+  1.7 ns of margin.
 
 Sign-off run
 ------------
 
-The figures of the README and the datasheet come from `signoff run signoff/sram16x16.toml` on
-commit 471cf81, 2026-12-25, on 8 cores: 25 min 35 s of wall time and 193 CPU-minutes. Every row
-that has a bench was met, on the schematic; the run ended SIGNOFF OPEN because the model, logic and
-flow rows are not built yet and stand in signoff/pending.
+The figures of the README and the datasheet come from `signoff run signoff/sram16x16.toml -j 6`
+and `signoff run signoff/column.toml` on commit ae3cf66, 2026-12-25, on 8 cores: 38 min of wall
+time and 219 CPU-minutes for the first (the column configuration takes under a minute, and was
+run on the following commit, which adds the bitline bench to it). Every row that has a bench was
+met; the first run ended SIGNOFF OPEN because the model, logic and flow rows
+are not built yet and stand in signoff/pending, and the second SIGNOFF PASS. Both planted faults
+were caught: the decoder fault by no_stray_row and the layout fault by LVS.
+
+Schematic against extracted
+---------------------------
+
+The schematic figures are those of the last schematic sign-off run (commit 471cf81), before the
+sense amplifier's latch pairs and output latch were changed, except where a row says otherwise.
+The bit-line capacitance comes from the bitline bench (`make bitline`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted column
+     - Corner
+   * - bit-line capacitance
+     - 40.6 fF (30.6 fF of devices and a 10 fF wire estimate)
+     - 58.9 fF
+     - tt (bitline bench, `make bitline` on the circuits of ae3cf66)
+   * - read access
+     - 2.934 ns
+     - 3.279 ns
+     - ss
+   * - bit-line split at sae
+     - 541.5 mV
+     - 368.9 mV
+     - fs_cold
+   * - offset sigma and mean, 30 samples
+     - 6.62 mV, -0.72 mV (current sense amplifier, offset bench with --schematic on commit ae3cf66)
+     - 6.06 mV, -0.84 mV
+     - ff
+   * - write flip, 30 samples
+     - 0.320 ns
+     - 0.463 ns
+     - ss
+   * - write energy
+     - 4.777 pJ
+     - 5.975 pJ
+     - tt
+
+The drawn bit line is 45% heavier than the schematic assumed, which slows the write flip and the
+split and costs energy. The sae line is heavier too: each drawn sense amplifier adds 9.5 fF of
+wiring to the tail and reset gates, and with sixteen of them the timing generator's 6/3 um sae
+driver no longer brings sae to the rail in a read at tt (it peaks near 1.7 V, read plot of the
+datasheet). Every row still holds, and the driver is to be sized again for the drawn load. The offset is lower on the extraction because the drawn input pair is
+eight 2 um fingers, whose mismatch the kit's expression spreads differently from one 8 um device.
 
 CPU time
 --------
+
+The function runs of the schematic were timed alone on one core. The extracted runs are those of
+the sign-off run of ae3cf66, six at a time on 8 cores, read off their files' times.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - CPU time
-   * - function, four cycles (two reset, two writes), tt, default solver
+   * - function, four cycles (two reset, two writes), tt, schematic, default solver
      - 2 min 24 s
    * - the same with KLU
      - 1 min 42 s
-   * - function, whole run (66 cycles), tt, default solver
+   * - function, whole run (66 cycles), tt, schematic, default solver
      - 23 min 13 s
-   * - function, whole run, tt, KLU
+   * - function, whole run, tt, schematic, KLU
      - 13 min
-   * - function, whole run, ss, KLU
+   * - function, whole run, ss, schematic, KLU
      - 16 min 50 s
-   * - offset, 30 samples, one corner
-     - about 9 min (2 cores, 4.5 min wall)
+   * - function, whole run, extracted column, KLU, five corners
+     - 13 min 50 s (sf_hot) to 18 min 27 s (ss), 80 min in all
+   * - access, extracted column, five corners
+     - 19 min in all, 5 min 12 s at ss
+   * - energy, extracted column, tt
+     - 4 min 32 s
+   * - offset, 30 samples a corner, extracted column, five corners
+     - 42 min in all
+   * - write_pulse, 30 samples a corner, five corners
+     - 54 min in all
    * - timing, one corner
-     - 2 to 3 min
+     - 1.5 to 2 min
+
+Each whole-macro run holds about 3 GB, so make test runs six at a time (see Design failures), and
+the sign-off run of the macro takes 38 min against 25.5 min with eight at a time on the
+schematic.
 
 Crossing corners
 ----------------

@@ -29,40 +29,52 @@ read through writes, idle cycles and reset.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the sign-off run of commit 471cf81
-(`signoff run signoff/sram16x16.toml`, 2026-12-25), with the worst corner named. No figure comes from a model or an extracted layout yet. read_access,
-bitline_split and sense_offset are to be judged on the extracted column; until it is drawn they
-stand on the schematic only. The model, logic and flow rows are not built yet and are open in
-signoff/pending, so that run ends SIGNOFF OPEN.
+The figures below come from the sign-off run of commit ae3cf66 (`signoff run signoff/sram16x16.toml`,
+2026-12-25) and from `signoff run signoff/column.toml` on the commit after it, which only adds the
+bitline bench to that configuration. Every bench that holds the column simulates the
+flat capacitance extraction of the drawn column (source "extracted"), with the row decoder, timing
+generator and interface logic as schematics. The snm bench and the timing bench use the blocks
+alone, as schematics. signoff's own table marks a row "on the schematic" whenever any netlist of
+its bench is a schematic, which includes the kit's cells in every bench here. No figure comes from
+a model yet. The model, logic and flow rows are not built and are open in signoff/pending, so the
+run of signoff/sram16x16.toml ends SIGNOFF OPEN; signoff/column.toml ends SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| function_typical: read errors, 2 x 256 bits, tt | 0 max | 0 | tt | schematic |
-| function: read errors, 2 x 256 bits, every corner | 0 max | 0 | all five | schematic |
-| no_upset: cells changed without a write | 0 max | 0 | all five | schematic |
-| read_access: clk to valid dout | 5 ns max | 2.934 ns | ss | schematic |
-| bitline_split at sae | 60 mV min | 541.5 mV | fs_cold | schematic |
-| read_snm, mean - 3 sigma, 1.62 V, 30 samples | 80 mV min | 239.1 mV | sf_hot | schematic |
-| sense_offset sigma, 30 samples | 10 mV max | 8.04 mV | ff | schematic |
-| write_flip, 30 samples a direction | 1 ns max | 0.320 ns | ss | schematic |
-| write_regen, 30 samples a direction | 90 % min | 99.988 % | fs_cold | schematic |
-| write_energy, random word | 6 pJ max | 4.777 pJ | tt | schematic |
-| hold_low_bitline (stretch) | 0 max | 0 | ff, 105 C | schematic |
-| standby_leakage (stretch) | 2 uA max | 0.080 uA | ff, 105 C | schematic |
-| address_margin before wl_en (project) | 0.2 ns min | 0.458 ns | ff | schematic |
-| data_margin before wen (project) | 0.2 ns min | 0.365 ns | ff | schematic |
-| write_pulse_ratio, 30 samples (project) | 2 min | 4.28 | tt | schematic |
-| energy_write_check: wrong bits in the written rows (project) | 0 max | 0 | tt | schematic |
-| one_access_per_edge, no_extra_access, startup_clears (project) | 0 max | 0 | all five | schematic |
+| function_typical: read errors, 2 x 256 bits, tt | 0 max | 0 | tt | extracted column |
+| function: read errors, 2 x 256 bits, every corner | 0 max | 0 | all five | extracted column |
+| no_upset: cells changed without a write | 0 max | 0 | all five | extracted column |
+| read_access: clk to valid dout | 5 ns max | 3.279 ns | ss | extracted column |
+| bitline_split at sae | 60 mV min | 368.9 mV | fs_cold | extracted column |
+| read_snm, mean - 3 sigma, 1.62 V, 30 samples | 80 mV min | 239.1 mV | sf_hot | schematic cell |
+| sense_offset sigma, 30 samples | 10 mV max | 6.06 mV | ff | extracted column |
+| write_flip, 30 samples a direction | 1 ns max | 0.463 ns | ss | extracted column |
+| write_regen, 30 samples a direction | 90 % min | 100.03 % | fs_cold | extracted column |
+| write_energy, random word | 6 pJ max | 5.975 pJ | tt | extracted column |
+| hold_low_bitline (stretch) | 0 max | 0 | ff, 105 C | extracted column |
+| standby_leakage (stretch) | 2 uA max | 0.080 uA | ff, 105 C | extracted column |
+| column_write_read: cells 0 and 15 written and read back (project) | 0 max | 0 | all five | extracted column |
+| column_no_upset (project) | 0 max | 0 | all five | extracted column |
+| offset_history_gap, every sample (project) | 1 mV max | 0.625 mV | ss | extracted column |
+| offset_mean, 30 samples (project) | within 2 mV | -0.84 mV | ff | extracted column |
+| write_no_upset, 30 samples (project) | 0 max | 0 | ss, fs_cold | extracted column |
+| address_margin before wl_en (project) | 0.2 ns min | 0.458 ns | ff | extracted column |
+| data_margin before wen (project) | 0.2 ns min | 0.374 ns | ff | extracted column |
+| write_pulse_ratio, 30 samples (project) | 2 min | 3.01 | tt | extracted column |
+| energy_write_check: wrong bits in the written rows (project) | 0 max | 0 | tt | extracted column |
+| one_access_per_edge, no_stray_row, no_extra_access, startup_clears (project) | 0 max | 0 | all five | schematic |
 | bitline_before_wordline (project) | 0.1 ns min | 0.145 ns | ff | schematic |
 | wordline_before_release (project) | 0.1 ns min | 0.203 ns | ff | schematic |
 | release_before_precharge (project) | 0 min | 0.132 ns | ff | schematic |
 | wordline_after_sense (project) | 0 min | 0.056 ns | ff | schematic |
 | access_in_cycle (project) | 8 ns max | 6.046 ns | ss | schematic |
+| timing_bench_reads (project) | 0 max | 0 | all five | schematic |
 
-The datasheet (doc/datasheet.rst) has the pins, the operation, the same table and the plots. Rows that are not
-met yet, and parts of the specification that are not built yet, are listed in signoff/pending,
-which CI prints on every run.
+The drawn column is 6.00 um by 97.58 um (585.5 um^2), with a 6.00 um by 3.19 um cell (19.14 um^2).
+It has zero DRC errors in KLayout's deck and Magic's full rules and matches its schematic in
+netgen. The datasheet (doc/datasheet.rst) has the pins, the operation, the same table and the
+plots. Rows that are not met yet, and parts of the specification that are not built yet, are
+listed in signoff/pending, which CI prints on every run.
 
 ## Commands
 
@@ -73,12 +85,16 @@ make demo    # writes and reads the checkerboard and its inverse over all 256 bi
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make plots` remakes the datasheet plots (it needs gnuplot).
+`make layout` draws the column with Magic under build/layout. `make plots` remakes the datasheet
+plots (it needs gnuplot). `make crossings` runs each block's short benches at the crossing corners
+outside CI.
 
 ## Tools
 
-The project needs ngspice, Yosys (with read_slang), Tcl 8.6 with tcllib, GNU make, the SKY130A
-kit under PDK_ROOT, and `signoff`, the sign-off tool that judges every row of the specification.
+The project needs ngspice, Magic, Yosys (with read_slang), Tcl 8.6 with tcllib, GNU make, the
+SKY130A kit under PDK_ROOT, and `signoff`, the sign-off tool that judges every row of the
+specification and runs KLayout and netgen for the column's DRC and LVS. The layout picture needs
+the klayout Python module ($PYTHON_EXE).
 `signoff run` ends with one verdict line, and only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. .ci/run installs the
 distribution packages it uses, and fails if a tool of the machine image is missing.
@@ -88,9 +104,10 @@ distribution packages it uses, and fails if a tool of the machine image is missi
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file; sram16x16.sp and sram16x16_ctrl.sp are generated |
+| layout/ | the Magic scripts that draw the column, one block a file, and column.tcl that stacks them |
 | rtl/ | the interface logic in SystemVerilog |
 | benches/ | ngspice decks; function.sp, access.sp and energy.sp are generated |
 | scripts/ | netlist and deck generators, and the post scripts that turn bench output into figures |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code, and the corner skew test |
+| tests/ | unit tests of the measurement code, the corner skew test, and tests/faults/ with the planted faults |
 | doc/ | datasheet, design review, design notes, plots |

@@ -509,3 +509,54 @@ res and cap high) differ from ss and ff only where the bench's own kit cells see
 Every row of those benches held at every crossing: no upsets in the write and hold benches, no
 missed, extra or stray access and no wrong read in the timing bench, and every write regenerated to
 99.98% or more. The thinnest timing margin is the word line falling 37 ps after sae at ff, -40 C.
+
+The offset, write and hold benches ran once more on the extracted column, with `make crossings
+CROSSING_BENCHES="offset write hold"` on commit 77b7fa1. The extraction's capacitors are fixed
+values, so the passive crossings again differ from ss and ff only through the kit's cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - offset sigma, largest gap, mean (mV)
+     - write flip, worst (ns)
+     - write regeneration, least (%)
+     - hold upsets, largest drift (mV)
+   * - ss, 105 C, 1.62 V
+     - 5.76, 0.125, -0.67
+     - 0.454
+     - 100.06
+     - 0, -2.06
+   * - ff, -40 C, 1.98 V
+     - 5.57, 0, -0.68
+     - 0.195
+     - 100.03
+     - 0, 0.65
+   * - ff, 105 C, 1.62 V
+     - 5.74, 0, -0.76
+     - 0.288
+     - 100.02
+     - 0, 0.92
+   * - sf, -40 C, 1.62 V
+     - 5.24, 0.125, -0.60
+     - 0.436
+     - 100.07
+     - 0, 0.71
+   * - fs, 105 C, 1.62 V
+     - 5.72, 0, -0.73
+     - 0.362
+     - 100.01
+     - 0, -1.51
+   * - ss, -40 C, 1.62 V, res and cap low
+     - 5.48, 0.625, -0.62
+     - 0.463
+     - 100.06
+     - 0, 0.63
+   * - ff, 105 C, 1.98 V, res and cap high
+     - 6.06, 0, -0.84
+     - 0.215
+     - 100.01
+     - 0, 1.03
+
+Every row of the three benches held at every crossing on the extraction, and no cell of the
+written column or of the held column changed state.

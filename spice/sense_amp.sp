@@ -12,13 +12,13 @@ Xinl dl bl tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 
 Xinr dr blb tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cross-coupled pairs
-* Short channels for fast regeneration. The NMOS pair (4.0 mV sigma Vt) and the PMOS pair
-* (7.6 mV) are divided by the first-phase gain, and longer devices cost more delay than
-* offset they save.
+* Short channels for fast regeneration; their mismatch is divided by the first-phase gain.
+* The NMOS pair is lvt because at ss and -40 C a regular pair sat near threshold where xl and
+* xr meet, and an input under 2 mV was still undecided when sae fell.
 Xnl xl xr dl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xnr xr xl dr vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpl xl xr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xpr xr xl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpl xl xr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpr xr xl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset switches
 Xrxl xl sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -187,6 +187,26 @@ Design failures
      - Their loops built probe paths from the loop index, which signoff cannot map.
      - The decks copy each cell node into a plain vector once, by its literal path, and the loops
        index those.
+   * - The first drawn sense amplifier had a systematic offset of about 15 mV (its own
+       extraction, no mismatch, tt).
+     - sae reached the StrongARM from one side only, so it coupled more into one half.
+     - sae runs across the whole block, and later each half took it on its own metal3 riser,
+       since a full-width upper sae bar still coupled 0.16 fF more into xl than into xr.
+   * - Drawing the two latch pairs common-centroid too raised the systematic offset to about
+       5 mV and the delay by 0.1 ns (sense amplifier extraction, no mismatch, tt).
+     - The nested bars loaded xl and xr with 24.6 fF, 8 fF of it between them.
+     - The latch pairs are mirror images side by side; only the input pair is common-centroid.
+   * - The extracted column read a mean offset of +1.2 to +1.7 mV over 30 samples against
+       about -0.6 mV on the schematic (offset bench, sign-off run of 324840b).
+     - Small wiring differences between the halves: bl and blb to the tail 0.52 against
+       0.47 fF, dl and dr to the tail, sae to dl and xl, and the supplies on xl against xr.
+     - Every coupling balanced in the drawing (the tail spine runs past both input rows, sae
+       risers over the vss tracks, vdd shields between xl and xr). The mean is now -0.58 to
+       -0.84 mV (sign-off run of ae3cf66).
+   * - The first write-driver drawing landed on top of another cell.
+     - The kit's sky130_sram_macros folder, on Magic's search path, has cells named
+       write_driver and sense_amp, and a plain load read the kit's.
+     - The scripts create those cells in memory, never by load.
    * - The write driver leaked about 100 nA a column at ff in standby (sizing run).
      - Its data inverter had a regular-Vt PMOS, off with full Vds while din rests high.
      - The PMOS is hvt.

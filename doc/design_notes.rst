@@ -89,6 +89,8 @@ all reaching the left edge where the decoder and the timing generator sit. The i
 schematic's names (Xcell0 to Xcell15, Xwd, Xpre, Xsa) and q and qb are labelled in the cell, so the
 flat extraction keeps the nets that the benches probe (xcell3_q).
 
+The sizes below are those that `make layout` draws on commit ae3cf66.
+
 .. list-table::
    :header-rows: 1
 
@@ -187,19 +189,19 @@ Design failures
      - Their loops built probe paths from the loop index, which signoff cannot map.
      - The decks copy each cell node into a plain vector once, by its literal path, and the loops
        index those.
-   * - The first drawn sense amplifier had a systematic offset of about 15 mV (its own
-       extraction, no mismatch, tt).
+   * - The first drawn sense amplifier had a systematic offset of about 15 mV (a one-off deck on
+       the sense amplifier's own extraction, no mismatch, tt; the deck is not kept).
      - sae reached the StrongARM from one side only, so it coupled more into one half.
      - sae runs across the whole block, and later each half took it on its own metal3 riser,
        since a full-width upper sae bar still coupled 0.16 fF more into xl than into xr.
    * - Drawing the two latch pairs common-centroid too raised the systematic offset to about
-       5 mV and the delay by 0.1 ns (sense amplifier extraction, no mismatch, tt).
+       5 mV and the delay by 0.1 ns (the same kind of one-off deck, not kept).
      - The nested bars loaded xl and xr with 24.6 fF, 8 fF of it between them.
      - The latch pairs are mirror images side by side; only the input pair is common-centroid.
    * - The extracted column read a mean offset of +1.2 to +1.7 mV over 30 samples against
        about -0.6 mV on the schematic (offset bench, sign-off run of 324840b).
-     - Small wiring differences between the halves: bl and blb to the tail 0.52 against
-       0.47 fF, dl and dr to the tail, sae to dl and xl, and the supplies on xl against xr.
+     - Small wiring differences between the halves, read from the extraction: bl and blb to the
+       tail 0.52 against 0.47 fF, dl and dr to the tail, sae to dl and xl, and the supplies on xl against xr.
      - Every coupling balanced in the drawing (the tail spine runs past both input rows, sae
        risers over the vss tracks, vdd shields between xl and xr). The mean is now -0.58 to
        -0.84 mV (sign-off run of ae3cf66).

@@ -71,6 +71,8 @@ Xsa bl blb sae dout vdd vss sense_amp
 Cbl bl 0 35f
 Cblb blb 0 35f
 Cout dout 0 10f
+* drawn sae wiring of one column, summed from its extraction
+Csaew sae 0 9.5f
 .ic v(bl)={vdd} v(blb)={vdd} v(xrow5.q)=0 v(xrow5.qb)={vdd} v(xrow10.q)={vdd} v(xrow10.qb)=0
 .ic v(xsa.q)=0 v(xsa.qn)={vdd} v(dout)=0
 .ends slice

@@ -71,10 +71,11 @@ Xwn wl_en wl_en_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 p
 Xsg t_sense rd t_release_n vss vss vdd vdd sae_n sky130_fd_sc_hd__nand3_1
 Xs1p sae_a sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs1n sae_a sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xs2p sae_b sae_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xs2n sae_b sae_a vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.363 as=0.363 pd=3.08 ps=3.08
-Xs3p sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xs3n sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xs2p sae_b sae_a vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xs2n sae_b sae_a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* sized for the drawn sae line, 9.5 fF of wiring a column on top of the sixteen sense amplifiers
+Xs3p sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xs3n sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * write enable, 16 write drivers
 * launched from pre_n itself, so the drivers never pull against the precharge

@@ -2,20 +2,25 @@
 
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := spice/sram16x16_ctrl.sp spice/sram16x16.sp benches/function.sp benches/access.sp benches/energy.sp
+GENERATED := spice/sram16x16.sp benches/function.sp benches/access.sp benches/energy.sp
 
-.PHONY: all netlists layout demo test unit signoff plots clean crossings bitline
+.PHONY: all netlists flow model-params layout demo test unit signoff plots clean crossings bitline
 
 all: netlists layout
 
 netlists: $(GENERATED)
 
-build/ctrl/sram16x16_ctrl.json: rtl/sram16x16_ctrl.sv scripts/synth_ctrl.tcl
-	mkdir -p build/ctrl
-	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c scripts/synth_ctrl.tcl
+# The interface logic through the OpenROAD flow, and its routed netlist for the benches. The flow
+# bench rebuilds the same netlist during sign-off, so netlists leaves the committed one alone.
+FLOW_FINAL := build/flow/results/sky130hd/sram16x16_ctrl/base/6_final.v
+flow:
+	tclsh flow/run.tcl build/flow
+	tclsh scripts/ctrl_netlist.tcl $(FLOW_FINAL) $(KIT_CELLS) spice/sram16x16_ctrl.sp
 
-spice/sram16x16_ctrl.sp: build/ctrl/sram16x16_ctrl.json scripts/ctrl_netlist.tcl
-	tclsh scripts/ctrl_netlist.tcl $< $(KIT_CELLS) $@
+# the model's typical parameters, which the logic bench reads
+model-params: netlists layout
+	signoff sim signoff/sram16x16.toml model --corner tt --out build/model/tt
+	cp build/model/tt/spec/model/tt/sram16x16.params model/params/tt.params
 
 spice/sram16x16.sp: scripts/top_netlist.tcl
 	tclsh scripts/top_netlist.tcl $@
@@ -37,13 +42,19 @@ build/layout/column.gds: $(wildcard layout/*.tcl)
 
 # write and read the whole array at the typical corner
 demo: netlists layout
-	signoff sim signoff/sram16x16.toml function --corner tt
+	@echo "demo: the whole macro in ngspice at tt (1.8 V, 27 C), with the extracted column in all sixteen"
+	@echo "demo: places, writes a checkerboard and its inverse into the sixteen words and reads each back."
+	@echo "demo: one ngspice run of about 11 minutes on one core, with 3.5 GB of memory; it prints nothing until the end."
+	signoff sim signoff/sram16x16.toml function --corner tt --out build/demo
+	@echo "demo: the words written and read, in hex"
+	@tclsh scripts/macro_check.tcl words build/demo/spec/function/tt/samples.txt
 
 unit:
 	tclsh tests/all.tcl
 
-# Each whole-macro run takes about 3 GB, so six at a time stay inside a 24 GB machine.
-SIGNOFF_CORES ?= 6
+# Each whole-macro run takes about 3.5 GB. signoff/sram16x16.toml lists its benches so that no more
+# than six of them run at once on eight cores (see the note above its first bench).
+SIGNOFF_CORES ?= 8
 signoff: netlists layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(SIGNOFF_CORES) || exit 1; done
 
@@ -57,6 +68,10 @@ plots: netlists layout
 	signoff sim signoff/sram16x16.toml snm --corner sf_hot --samples 0 --out build/plots/snm
 	signoff sim signoff/sram16x16.toml access --corner tt --out build/plots/access
 	signoff sim signoff/sram16x16.toml write --corner fs_cold --samples 0 --out build/plots/write
+	signoff sim signoff/sram16x16.toml offset --corner ff -j $(SIGNOFF_CORES) --out build/plots/offset
+	signoff sim signoff/sram16x16.toml model -j 5 --out build/plots/model
+	tclsh scripts/plot_data.tcl offset build/plots/offset/spec/offset build/plots/offset.dat
+	tclsh scripts/plot_data.tcl model build/plots/model/spec/model build/plots/model.dat
 	gnuplot -e "dir='build/plots'" doc/plots/plots.gp
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/column.gds doc/plots/column_layout.png
 

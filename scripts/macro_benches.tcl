@@ -268,7 +268,9 @@ proc function_deck {file} {
     header $out "sram16x16 function: checkerboard and inverse over all 256 bits" $cycles
     initial_state $out $rows 0xAAAA
     puts $out ""
-    puts $out ".tran 100p [fmt [clk_edge [llength $cycles]]]"
+    # Only logic levels at the ends of the cycles are judged here, so the step may grow to 0.5 ns
+    # between edges; the error control still takes short steps on every edge.
+    puts $out ".tran 100p [fmt [clk_edge [llength $cycles]]] 0 0.5n"
     puts $out ""
     puts $out ".control"
     puts $out "save [join [cell_nodes]] [join [dout_nodes]] v(xdut.sae) v(vdd)"

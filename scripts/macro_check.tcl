@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Figures of the whole-macro benches from the samples.txt that their decks write.
-# Usage: tclsh scripts/macro_check.tcl function|access|energy [SAMPLES]
+# Usage: tclsh scripts/macro_check.tcl function|access|energy|words [SAMPLES]
 # SAMPLES defaults to $SIGNOFF_DIR/samples.txt. Any missing or garbled line is an error (exit 1).
 
 set tool macro_check
@@ -59,10 +59,9 @@ proc bit {word c} {
     return [expr {($word >> $c) & 1}]
 }
 
-# errors: read bits that differ from the stored word (16 for a read without an sae pulse) and bits
-# of the written row that do not hold their new value at the end of the write cycle.
-# upsets: cells that changed state across a cycle that did not write their row.
-proc check_function {samples} {
+# initial contents, cycles, cell states, outputs and sae of a function run, as logic levels
+# sampled at the end of each cycle
+proc function_run {samples} {
     set half [expr {[supply $samples] / 2}]
 
     set contents [lrepeat 16 {}]
@@ -114,7 +113,19 @@ proc check_function {samples} {
     if {[dict size $dout] != 16} {
         fail "[dict size $dout] outputs sampled, 16 expected"
     }
-    set sae [numbers [lindex [lines_of $samples sae] 0] $points "sae"]
+    set sae {}
+    foreach value [numbers [lindex [lines_of $samples sae] 0] $points "sae"] {
+        lappend sae [expr {$value > $half}]
+    }
+    return [list $contents $cycles $state $dout $sae]
+}
+
+# errors: read bits that differ from the stored word (16 for a read without an sae pulse) and bits
+# of the written row that do not hold their new value at the end of the write cycle.
+# upsets: cells that changed state across a cycle that did not write their row.
+proc check_function {samples} {
+    lassign [function_run $samples] contents cycles state dout sae
+    set points [expr {[llength $cycles] + 1}]
 
     set read_errors 0
     set write_errors 0
@@ -130,7 +141,7 @@ proc check_function {samples} {
             }
             lset contents $addr $din
         } elseif {$op eq "read"} {
-            if {[lindex $sae $point] <= $half} {
+            if {![lindex $sae $point]} {
                 incr read_errors 16
             } else {
                 for {set c 0} {$c < 16} {incr c} {
@@ -160,6 +171,36 @@ proc check_function {samples} {
     puts "write_errors = $write_errors"
     puts "errors = [expr {$read_errors + $write_errors}]"
     puts "upsets = $upsets"
+}
+
+# the word of each write and each read, in hex, with the word that the array held for a read
+proc print_words {samples} {
+    lassign [function_run $samples] contents cycles state dout sae
+    set k 0
+    set wrong 0
+    foreach cycle $cycles {
+        lassign $cycle op addr din
+        set point [expr {$k + 1}]
+        if {$op eq "write"} {
+            puts [format "cycle %2d  write  word %2d  %04x" $k $addr $din]
+            lset contents $addr $din
+        } elseif {$op eq "read"} {
+            set word 0
+            for {set c 0} {$c < 16} {incr c} {
+                set word [expr {$word | ([lindex [dict get $dout $c] $point] << $c)}]
+            }
+            set stored [lindex $contents $addr]
+            if {![lindex $sae $point] || $word != $stored} {
+                incr wrong
+                set verdict "WRONG, [format %04x $stored] stored"
+            } else {
+                set verdict ok
+            }
+            puts [format "cycle %2d  read   word %2d  %04x  %s" $k $addr $word $verdict]
+        }
+        incr k
+    }
+    puts "words read wrong = $wrong"
 }
 
 # read_ns: slowest dout 50% crossing after the clock's 50% edge, over every measured read.
@@ -247,5 +288,6 @@ switch -- $bench {
     function { check_function [read_samples $file] }
     access   { check_access [read_samples $file] }
     energy   { check_energy [read_samples $file] }
-    default  { fail "usage: macro_check.tcl function|access|energy \[SAMPLES\]" }
+    words    { print_words [read_samples $file] }
+    default  { fail "usage: macro_check.tcl function|access|energy|words \[SAMPLES\]" }
 }

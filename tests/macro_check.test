@@ -95,6 +95,19 @@ test function-upset-in-reset {a cell that flips before the first access is an up
     figure $output upsets
 } -result 1
 
+test words-clean {the demo lists the written word and both words read back} -body {
+    lassign [run_check words [function_samples]] status output
+    list $status [regexp -all -line {^cycle  1  write  word  2  1234$} $output] \
+        [regexp -all -line {^cycle  2  read   word  2  1234  ok$} $output] \
+        [regexp -all -line {^cycle  3  read   word  1  ffff  ok$} $output] [figure $output "words read wrong"]
+} -result {0 1 1 1 0}
+
+test words-wrong-bit {a wrong output bit shows the word read and the word stored} -body {
+    lassign [run_check words [function_samples {dout,4,3 0.0}]] status output
+    list $status [regexp -all -line {^cycle  2  read   word  2  1224  WRONG, 1234 stored$} $output] \
+        [regexp -all -line {^cycle  3  read   word  1  ffff  ok$} $output] [figure $output "words read wrong"]
+} -result {0 1 1 1}
+
 test function-missing-sae {no sae line fails} -body {
     lassign [run_check function [function_samples {drop sae*}]] status output
     list $status [string match *sae* $output]

@@ -48,3 +48,32 @@ plot dir."/write/spec/write/fs_cold/write.dat" using ($1*1e9):2 with lines lw 2 
      "" using ($1*1e9):6 with lines lw 2 title "qb", \
      "" using ($1*1e9):8 with lines title "bl", \
      "" using ($1*1e9):10 with lines title "blb"
+set autoscale
+set key default
+
+# sense offset over the 30 mismatch samples at ff
+set output "doc/plots/offset.png"
+set title "Sense amplifier offset, 30 mismatch samples, ff, extracted column"
+set xlabel "offset, midway between the two latch histories (mV)"
+set ylabel "samples"
+set style fill solid 0.6 border -1
+set boxwidth 0.9
+set yrange [0:*]
+bin(x) = floor(x) + 0.5
+plot dir."/offset.dat" using (bin($2)):(1.0) smooth frequency with boxes notitle
+set style fill empty
+set autoscale
+
+# read access at each corner, model against transistors
+set output "doc/plots/model_access.png"
+set title "Read access, clock edge to dout, model and extracted column (model bench)"
+set xlabel "corner"
+set ylabel "ns"
+set yrange [0:5.5]
+set xrange [-0.6:4.6]
+set key top left
+set style fill solid 0.7 border -1
+set boxwidth 0.35
+plot dir."/model.dat" using ($1-0.18):3:xtic(2) with boxes title "model", \
+     "" using ($1+0.18):4 with boxes title "transistors, extracted column", \
+     5 with lines dashtype 2 lc rgb "black" title "limit"

@@ -1,0 +1,85 @@
+# Parameter file and figure lines of the logic bench
+
+namespace eval logic {
+    variable period_ns 10.0
+    variable margin_ns 0.5
+    variable end_check_ns 0.2
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+# "name value" lines; blank lines and lines starting with # or // are skipped
+proc logic::read_params {path} {
+    variable number
+    if {![file isfile $path]} {
+        error "parameter file $path missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set params [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line] || [string match //* $line]} continue
+        if {![regexp "^(\[A-Za-z_\]\[A-Za-z0-9_\]*)\[ \t\]+($number)\$" $line -> name value]} {
+            error "$path:$line_number: not a \"name value\" line: $line"
+        }
+        if {[dict exists $params $name]} {
+            error "$path:$line_number: $name given twice"
+        }
+        dict set params $name [expr {double($value)}]
+    }
+    if {[dict size $params] == 0} {
+        error "$path holds no parameter"
+    }
+    return $params
+}
+
+proc logic::param {params name} {
+    if {![dict exists $params $name]} {
+        error "parameter $name missing"
+    }
+    return [dict get $params $name]
+}
+
+# Read time as the model adds it up: clock gate, timing generator to sae, then the slower
+# of the two sense edges
+proc logic::read_ns {params} {
+    foreach name {gate_ns sae_ns sense_rise_ns sense_fall_ns} {
+        set $name [param $params $name]
+        if {[set $name] <= 0} {
+            error "parameter $name is not positive ([set $name])"
+        }
+    }
+    return [expr {$gate_ns + $sae_ns + max($sense_rise_ns, $sense_fall_ns)}]
+}
+
+# dout is sampled a margin after the read time, and checked again just before the next edge
+proc logic::sample_ns {params} {
+    variable period_ns
+    variable margin_ns
+    variable end_check_ns
+    set sample [expr {[read_ns $params] + $margin_ns}]
+    if {$sample >= $period_ns - $end_check_ns} {
+        error [format "read time %.3f ns leaves no sample inside the %.1f ns cycle" [read_ns $params] $period_ns]
+    }
+    return $sample
+}
+
+# exactly one "logic.NAME = N" line, N a count
+proc logic::figure {text name} {
+    set values [regexp -all -inline -line "^logic\\.$name = (\\S*)\\s*\$" $text]
+    if {[llength $values] == 0} {
+        error "no logic.$name line"
+    }
+    if {[llength $values] > 2} {
+        error "logic.$name printed more than once"
+    }
+    set value [lindex $values 1]
+    if {![string is digit -strict $value]} {
+        error "logic.$name = $value is not a count"
+    }
+    return [scan $value %d]
+}

@@ -52,9 +52,10 @@ demo: netlists layout
 unit:
 	tclsh tests/all.tcl
 
-# Each whole-macro run takes about 3.5 GB. signoff/sram16x16.toml lists its benches so that no more
-# than six of them run at once on eight cores (see the note above its first bench).
-SIGNOFF_CORES ?= 8
+# Each whole-macro run (function, access, energy) holds about 3 GB, and signoff starts the runs in
+# the order of the rows: the five function runs and then the access runs first. Seven at a time
+# keep that start at 21 GB on a 24 GB machine; eight were killed by the kernel.
+SIGNOFF_CORES ?= 7
 signoff: netlists layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(SIGNOFF_CORES) || exit 1; done
 

@@ -45,186 +45,149 @@ Operation
 
 On a rising clk edge with ce high, addr, din and we are registered and one self-timed access runs.
 A read puts the word on dout within the read access time. A write stores din. With ce low the array
-does not move. rst_n is synchronous. Once it has been low for one clk edge it also holds the timing
-generator cleared, so a macro powered up in any state is idle after reset.
+does not move and dout keeps its word. rst_n is synchronous and takes priority over ce. Once it has
+been low for one clk edge it also holds the timing generator cleared, so a macro powered up in any
+state is idle after reset.
+
+The access is timed inside the macro from the registered clock edge. The precharge turns off, the
+word line opens, and in a read sense enable fires a fixed delay later, so the read access time does
+not depend on the clock's duty cycle. In a write the word line stays open longer and the write
+drivers hold one bit line of each column low. The access is over, and the bit lines are precharged
+again, well inside the 10 ns cycle.
+
+Timing
+------
+
+A write of word A1 followed by a read of word A2::
+
+             |<------------ t_cyc ------------>|
+    clk   ___/~~~~~~~~~~~~~\__________________/~~~~~~~~~~~~~\_________________/~~~~
+                   t_su  t_h                         t_su  t_h
+    ce    XXXXXXXX/~~~~~~~~~~\XXXXXXXXXXXXXXXXXXXX/~~~~~~~~~~\XXXXXXXXXXXXXXXXXXXXXX
+    we    XXXXXXXX/~~~~~~~~~~\XXXXXXXXXXXXXXXXXXXX\__________/XXXXXXXXXXXXXXXXXXXXXX
+    addr  XXXXXXXX<    A1    >XXXXXXXXXXXXXXXXXXXX<    A2    >XXXXXXXXXXXXXXXXXXXXXX
+    din   XXXXXXXX<    D1    >XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX
+    dout  ======== last word read ========================================X< A2's word
+                                                      |<---- t_acc ---->|
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Value
+     - Symbol
+     - Min
+     - Max
+     - Unit
    * - Clock period
-     - 10 ns or more
-   * - Clock high and low times
-     - 1 ns or more
-   * - Supply
-     - 1.62 to 1.98 V
-   * - Temperature
-     - -40 to 105 C
+     - t_cyc
+     - 10
+     -
+     - ns
+   * - Clock high or low time
+     - t_ch, t_cl
+     - 1
+     -
+     - ns
+   * - Input setup time (rst_n, ce, we, addr, din)
+     - t_su
+     - 3
+     -
+     - ns
+   * - Input hold time
+     - t_h
+     - 0
+     -
+     - ns
+   * - Read access, clk to valid dout
+     - t_acc
+     -
+     - 5
+     - ns
 
-Results
--------
+t_su and t_h are the bounds that the interface logic is timed to in the OpenROAD flow (inputs
+arriving up to 7 ns after the edge that precedes them, and changing right at the edge that takes
+them, at the slow and fast corners with a 5% derate). t_acc is the specification's limit. The
+figures reached at each corner are in the table below.
 
-Every figure comes from the sign-off run of commit ae3cf66 (`signoff run signoff/sram16x16.toml`,
-2026-12-25) and from `signoff run signoff/column.toml` on the commit after it, which only adds the
-bitline bench to that configuration. In every bench that holds the column, the
-column is its flat capacitance extraction (source "extracted column"), and the row decoder,
-timing generator and interface logic are schematics. The snm and timing benches use the blocks
-alone, as schematics. No figure comes from a model yet. The figure is the worst over the corners
-that the row names, and the corner that gave it is listed.
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Worst figure
-     - Corner
-     - Source
-   * - function_typical: read errors, 2 x 256 bits, tt
-     - 0 max
-     - 0
-     - tt
-     - extracted column
-   * - function: read errors, 2 x 256 bits, every corner
-     - 0 max
-     - 0
-     - all five
-     - extracted column
-   * - no_upset: cells changed without a write
-     - 0 max
-     - 0
-     - all five
-     - extracted column
-   * - read_access: clk to valid dout
-     - 5 ns max
-     - 3.279 ns
-     - ss
-     - extracted column
-   * - bitline_split at sae
-     - 60 mV min
-     - 368.9 mV
-     - fs_cold
-     - extracted column
-   * - read_snm, mean - 3 sigma, 1.62 V, 30 samples
-     - 80 mV min
-     - 239.1 mV
-     - sf_hot
-     - schematic cell
-   * - sense_offset sigma, 30 samples
-     - 10 mV max
-     - 6.06 mV
-     - ff
-     - extracted column
-   * - write_flip, 30 samples a direction
-     - 1 ns max
-     - 0.463 ns
-     - ss
-     - extracted column
-   * - write_regen, 30 samples a direction
-     - 90 % min
-     - 100.03 %
-     - fs_cold
-     - extracted column
-   * - write_energy, random word
-     - 6 pJ max
-     - 5.975 pJ
-     - tt
-     - extracted column
-   * - hold_low_bitline (stretch)
-     - 0 max
-     - 0
-     - ff, 105 C
-     - extracted column
-   * - standby_leakage (stretch)
-     - 2 uA max
-     - 0.080 uA
-     - ff, 105 C
-     - extracted column
-   * - column_write_read: cells 0 and 15 written and read back (project)
-     - 0 max
-     - 0
-     - all five
-     - extracted column
-   * - column_no_upset (project)
-     - 0 max
-     - 0
-     - all five
-     - extracted column
-   * - offset_history_gap, every sample (project)
-     - 1 mV max
-     - 0.625 mV
-     - ss
-     - extracted column
-   * - offset_mean, 30 samples (project)
-     - within 2 mV
-     - -0.84 mV
-     - ff
-     - extracted column
-   * - write_no_upset, 30 samples (project)
-     - 0 max
-     - 0
-     - ss, fs_cold
-     - extracted column
-   * - address_margin before wl_en (project)
-     - 0.2 ns min
-     - 0.458 ns
-     - ff
-     - extracted column
-   * - data_margin before wen (project)
-     - 0.2 ns min
-     - 0.374 ns
-     - ff
-     - extracted column
-   * - write_pulse_ratio, 30 samples (project)
-     - 2 min
-     - 3.01
-     - tt
-     - extracted column
-   * - energy_write_check: wrong bits in the written rows (project)
-     - 0 max
-     - 0
-     - tt
-     - extracted column
-   * - one_access_per_edge, no_stray_row, no_extra_access, startup_clears (project)
-     - 0 max
-     - 0
-     - all five
-     - schematic
-   * - bitline_before_wordline (project)
-     - 0.1 ns min
-     - 0.145 ns
-     - ff
-     - schematic
-   * - wordline_before_release (project)
-     - 0.1 ns min
-     - 0.203 ns
-     - ff
-     - schematic
-   * - release_before_precharge (project)
-     - 0 min
-     - 0.132 ns
-     - ff
-     - schematic
-   * - wordline_after_sense (project)
-     - 0 min
-     - 0.056 ns
-     - ff
-     - schematic
-   * - access_in_cycle (project)
-     - 8 ns max
-     - 6.046 ns
-     - ss
-     - schematic
-   * - timing_bench_reads (project)
-     - 0 max
-     - 0
-     - all five
-     - schematic
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 105
+     - C
 
-Not built yet, and open in signoff/pending: the real-number model (model_agreement), the logic
-bench and reset test (logic_bench, logic_reset) and the flow of the interface logic
-(flow_violations, flow_setup_slack, flow_hold_slack).
+Every row is checked at five corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C),
+sf_hot (fast NMOS and slow PMOS, 1.62 V, 105 C) and fs_cold (slow NMOS and fast PMOS, 1.62 V,
+-40 C). The slow and fast corners take the kit's high and low wire resistance and capacitance.
+Rows with mismatch run 30 samples with fixed seeds at each corner.
+
+Characteristics
+---------------
+
+Each row holds at every corner it names. The table gives the worst figure, the corner where it
+was found, and where it comes from. "extracted column" means the whole circuit in ngspice with the
+drawn column as its flat capacitance extraction, and the row decoder, timing generator and routed
+interface logic as schematics of kit cells. "schematic" means the blocks alone as schematics,
+"model" the real-number model with the parameters that the model bench measured at that corner, and
+the logic rows come from Icarus (RTL and model) and from OpenROAD and OpenSTA on the routed logic.
+Every figure comes from the sign-off run of commit a48125c (`make signoff`, 2026-12-25).
+
+.. include:: rows.rst
+
+Read access against the model
+-----------------------------
+
+model/sram16x16.sv is a timed real-number SystemVerilog model of the macro for system simulation.
+It holds the interface logic as RTL, and times the word line, the bit lines, sense enable and dout
+from parameters measured at one corner (model/params/ holds the typical ones; the model bench
+writes a file for each corner). Simulate it with ``+params=FILE``. The model bench checks it against
+the transistors on read access at every corner. On commit a48125c the two agreed within 0.6%, and
+the model read in 3.024 ns at ss against the 5 ns limit.
+
+.. image:: plots/model_access.png
+
+Read access at each corner from the model and from the model bench's transistor read (model bench,
+extracted column).
+
+Curves
+------
+
+`make plots` remakes every plot on the current circuits; these were made on commit a48125c. The
+read, write and offset plots come from the extracted column, the butterfly from the schematic cell.
+
+.. image:: plots/read.png
+
+A read of row 10 at tt (access bench, whole macro, extracted column): clk, the word line, the
+bit-line pair of column 0, sense enable and dout0.
+
+.. image:: plots/write.png
+
+A write of 1 over 0 at fs_cold with a 1 ns word-line pulse (write bench, extracted column, no
+mismatch): word line, the two cell nodes and the bit-line pair.
+
+.. image:: plots/butterfly.png
+
+Read butterfly of the nominal cell at sf_hot, 1.62 V (snm bench, schematic, no mismatch).
+
+.. image:: plots/offset.png
+
+Sense amplifier offset over the 30 mismatch samples at ff, the corner with the largest spread
+(offset bench, extracted column).
 
 Layout
 ------
@@ -233,29 +196,9 @@ One column is drawn: 6.00 um by 97.58 um (585.5 um^2), with the sense amplifier 
 write driver, sixteen cells and the precharge at the top. The cell is 6.00 um by 3.19 um
 (19.14 um^2), drawn under the logic rules. Bit lines run on metal2 over the whole column, word
 lines on metal3 across each cell. The column has zero DRC errors in KLayout's deck and Magic's
-full rules and matches its schematic in netgen. A bit line carries 58.9 fF at tt on the extraction
-(bitline bench, `make bitline` on the circuits of ae3cf66).
+full rules and matches its schematic in netgen. The sixteen columns of the macro are not yet a
+drawn array.
 
 .. image:: plots/column_layout.png
 
 The column, turned a quarter turn: the sense amplifier is on the left, the precharge on the right.
-
-Plots
------
-
-`make plots` remakes all four on the current circuits. The read and write plots come from the
-extracted column, the butterfly from the schematic cell; they were last made on commit ae3cf66.
-
-.. image:: plots/read.png
-
-A read of row 10 at tt (access bench, whole macro, extracted column): clk, the word line, the
-bit-line pair of column 0, sense enable and dout0.
-
-.. image:: plots/butterfly.png
-
-Read butterfly of the nominal cell at sf_hot, 1.62 V (snm bench, schematic, no mismatch).
-
-.. image:: plots/write.png
-
-A write of 1 over 0 at fs_cold with a 1 ns word-line pulse (write bench, extracted column, no
-mismatch): word line, the two cell nodes and the bit-line pair.

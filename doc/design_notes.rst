@@ -3,8 +3,8 @@ Design notes
 
 These notes keep what we learned while building the macro: the facts that sized it, each design
 failure with its cause and fix, every attempt on a missed row, and the CPU time of the benches.
-Every figure names the bench and corner that made it and says whether it comes from the schematic
-or from the extracted column. None comes from a model yet. The figures of the design failures and of the attempts
+Every figure names the bench and corner that made it and says whether it comes from the schematic,
+the extracted column or the real-number model. The figures of the design failures and of the attempts
 were read off single runs made while designing, on the design of that time, with the bench named
 where the run was one of the project's benches; those runs are not kept, and only the sign-off
 run's figures are remade by CI.
@@ -63,18 +63,20 @@ Sizing
      - wl_en to the word line 0.33 ns at ss, budget 0.55 ns (timing bench, sign-off run of 471cf81)
    * - timing_gen
      - kit flip-flop as access latch, transistor replica of the address inverter and predecoder,
-       kit delay cells for the taps
+       kit delay cells for the taps, sae driver 12/6 um behind 5/2.5 um
      - the replica holds wl_en at least 0.40 ns behind the settled address at every corner, least
        at ff (timing bench, sign-off run of 471cf81); 0.458 ns in the whole macro (access bench,
-       same run)
+       same run). The sae driver holds sae ahead of the word line's close with the drawn sae
+       line (see Design failures).
 
 The bit line carries 58.9 fF on the extracted column at tt and 59.0 fF at fs_cold, against
 30.6 fF of devices on the schematic, to which the schematic used to add a 10 fF wire estimate
 (bitline bench, from the charge of a full swing with the column idle, run by `make bitline` on
-the circuits of commit ae3cf66, extracted and schematic; no row judges it, so CI does not run it). One cell's read
-current into a precharged bit line is 76 uA at fs_cold and 97 uA at tt, from a one-off ngspice run
-on the schematic column during its sizing. That deck is not kept, so this figure is not remade by
-any run here.
+the circuits of commit ae3cf66, extracted and schematic; no row judges it, so CI does not run it). The model bench
+measures C_bl and the read current at every corner on the extracted column (see Model). Its read
+current is the bit line's mean discharge from the word line's rise to sae, so it is lower than the
+76 uA (fs_cold) and 97 uA (tt) of peak current that a one-off run on the schematic column gave
+during sizing; that deck is not kept.
 
 Layout
 ------
@@ -272,7 +274,33 @@ Design failures
      - KLU, which is about twice as fast on the whole macro (13 minutes at tt; see CPU time).
    * - Yosys mapped the enable muxes to low-power isolation cells.
      - abc chose lpflow cells from the Liberty file.
-     - The synthesis script marks lpflow and probe cells as dont_use.
+     - The synthesis script marked lpflow and probe cells as dont_use. The OpenROAD flow now does
+       the synthesis, and the platform's own dont_use list holds the same cells.
+   * - With the routed netlist of the stock flow, a random word write took 7.465 pJ at tt (energy
+       bench, extracted column), against 5.976 pJ with the netlist straight from Yosys.
+     - The flow built a clock tree of six clkbuf_16 with a dummy load for 22 registers, put a
+       buffer on every input and 44 dlygate4sd3 hold cells on them. The tree delayed the
+       registers' clock but not the clock gate's, so inputs that may change at the edge needed
+       the hold cells. A tree of clkbuf_2 only, tried next, took 53 hold cells and missed the din_q
+       bound against clk_g by 0.133 ns.
+     - No port buffers and no clock tree (DONT_BUFFER_PORTS, and CTS pointed at clk_g, which has
+       no sinks inside the block). The routed netlist is the synthesis' 67 cells, placed and
+       routed: 5.976 pJ at tt and margins of 0.458 and 0.374 ns at ff (energy and access benches,
+       extracted column, on that netlist).
+   * - With the drawn sae wiring (9.5 fF a column, summed from the extraction) in the timing
+       bench, the read word line closed 0.094 ns (ss) and 0.049 ns (ff) before sae rose.
+     - The 6/3 um sae driver had been sized for the schematic's 12 fF of sae wire in all. The
+       drawn line carries 152 fF of wiring besides the sixteen sense amplifiers.
+     - The last two sae stages twice as wide (12/6 and 5/2.5 um). The word line now closes
+       0.024 ns (ff) to 0.057 ns (fs_cold) after sae rises (timing bench with the drawn wiring,
+       each corner, commit 028d180).
+   * - The model bench's own transistor read was 9.7% to 11.1% faster than the access bench
+       (1.868 against 2.10 ns at tt).
+     - Its fifteen load columns were schematics without the drawn wiring of sae, pre_n, wen and
+       the word lines.
+     - The bench sums the wiring capacitance of those nets in the extracted column it is given
+       and adds it to each load column: 2.040 ns at tt against the access bench's 2.10 ns (both
+       before the sae driver was widened).
 
 Missed rows
 -----------
@@ -357,19 +385,21 @@ Sense amplifier targets
 Sign-off run
 ------------
 
-The figures of the README and the datasheet come from `signoff run signoff/sram16x16.toml -j 6`
-and `signoff run signoff/column.toml` on commit ae3cf66, 2026-12-25, on 8 cores: 38 min of wall
-time and 219 CPU-minutes for the first (the column configuration takes under a minute, and was
-run on the following commit, which adds the bitline bench to it). Every row that has a bench was
-met; the first run ended SIGNOFF OPEN because the model, logic and flow rows
-are not built yet and stand in signoff/pending, and the second SIGNOFF PASS. Both planted faults
-were caught: the decoder fault by no_stray_row and the layout fault by LVS.
+The figures of the README and the datasheet come from `make signoff` on commit a48125c,
+2026-12-25, on 8 cores: `signoff run signoff/column.toml -j 7` (SIGNOFF PASS, under a minute) and
+`signoff run signoff/sram16x16.toml -j 7` (SIGNOFF PASS), 38.3 min of wall time in all. The second
+spent 31.4 min on the rows (215 CPU-minutes) and 6.6 min on the planted faults. Every row was met,
+signoff/pending is empty, and all four planted faults were caught: the decoder fault by
+no_stray_row, the timing-generator fault by model_read, the logic fault by logic_reset and the
+layout fault by LVS.
 
 Schematic against extracted
 ---------------------------
 
 The schematic figures are those of the last schematic sign-off run (commit 471cf81), before the
 sense amplifier's latch pairs and output latch were changed, except where a row says otherwise.
+The extracted figures are those of the first sign-off run on the extraction (commit ae3cf66),
+before the sae driver was widened.
 The bit-line capacitance comes from the bitline bench (`make bitline`).
 
 .. list-table::
@@ -406,10 +436,148 @@ The bit-line capacitance comes from the bitline bench (`make bitline`).
 
 The drawn bit line is 45% heavier than the schematic assumed, which slows the write flip and the
 split and costs energy. The sae line is heavier too: each drawn sense amplifier adds 9.5 fF of
-wiring to the tail and reset gates, and with sixteen of them the timing generator's 6/3 um sae
-driver no longer brings sae to the rail in a read at tt (it peaks near 1.7 V, read plot of the
-datasheet). Every row still holds, and the driver is to be sized again for the drawn load. The offset is lower on the extraction because the drawn input pair is
+wiring to the tail and reset gates. With sixteen of them the timing generator's 6/3 um sae driver
+no longer brought sae to the rail in a read at tt, and the word line closed before sae rose. The
+driver was widened (see Design failures), and the extracted read access at ss went from 3.279 ns
+(ae3cf66) to 3.027 ns (access bench, sign-off run of a48125c), the bit-line split at fs_cold from
+368.9 to 334.7 mV. The offset is lower on the extraction because the drawn input pair is
 eight 2 um fingers, whose mismatch the kit's expression spreads differently from one 8 um device.
+
+Model
+-----
+
+The model (model/sram16x16.sv) keeps the interface logic as RTL and writes the rest as its
+equations. An access starts gate_ns after the clock edge, at the gated clock. The word line rises
+wl_en_ns + decoder_ns later. The bit line on the side of each cell that holds 0 then falls at
+I_read / C_bl until sae rises or the word line closes, whichever comes first. At sae_ns the split
+less the offset decides each output, which moves sense_rise_ns or sense_fall_ns later. A write
+flips the row once its word line has been open for flip_ns, and leaves it unknown after a shorter
+pulse. Each access adds its read or write energy. Nothing is typed into the model: it stops with an
+error if the parameter file is missing, or a name in it is missing, unknown, repeated or garbled.
+
+The model bench (benches/model.tcl) measures the parameters at its corner in five short runs: the
+interface logic with its real loads (clock gate and register delays), the timing generator with
+the decoder and sixteen load columns (the taps and the decoder delay), the extracted column's bit
+line charged through a full swing (C_bl), the extracted column replaying the timing run's control
+waveforms (the split at sae, I_read, the sense delays and the flip time), and a six-step offset
+bisection on the extracted column without mismatch. It then reads rows 5 and 10 in the model in
+Icarus, and the same two reads on the transistors: the extracted column with the decoder, the
+timing generator and the routed interface logic as schematics, and fifteen load columns that carry
+the control and word-line wiring summed from the extraction. The locked row compares these two.
+
+The figures below come from the model and access benches of the sign-off run of commit a48125c.
+The model and the model bench's own transistor read agree within 0.6% at every corner, because the
+model takes its taps from the same timing generator and its sense delays from the same column. The
+model bench's transistor read is 0.1% (ss) to 2.8% (ff) faster than the access bench's read of the
+whole macro in the same run. The access bench reads every row of a checkerboard through sixteen
+extracted columns and takes the slowest output, where the model bench reads rows 5 and 10 of one
+extracted column among fifteen load columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model read (ns)
+     - Transistor read, model bench (ns)
+     - Error (%)
+     - Access bench read (ns)
+     - C_bl (fF)
+     - I_read (uA)
+     - sae to dout (ns)
+   * - tt
+     - 1.9010
+     - 1.9021
+     - 0.060
+     - 1.9545
+     - 58.9
+     - 67.6
+     - 0.4862
+   * - ss
+     - 3.0240
+     - 3.0290
+     - 0.165
+     - 3.0265
+     - 58.5
+     - 50.9
+     - 0.7666
+   * - ff
+     - 1.4920
+     - 1.4875
+     - 0.305
+     - 1.5306
+     - 59.1
+     - 89.5
+     - 0.3771
+   * - sf_hot
+     - 2.3100
+     - 2.3080
+     - 0.086
+     - 2.3425
+     - 58.2
+     - 51.7
+     - 0.6011
+   * - fs_cold
+     - 2.2880
+     - 2.3012
+     - 0.571
+     - 2.3197
+     - 59.0
+     - 50.2
+     - 0.6032
+
+The read current is the bit line's mean discharge between the word line's and sae's 50% points,
+C_bl times the drop at sae over that time.
+
+Interface logic
+---------------
+
+rtl/sram16x16_ctrl.sv goes through the kit's stock OpenROAD flow on sky130hd (flow/run.tcl) with
+the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty, a 5% derate and a 10 ns clock. The
+constraints bound addr_q, din_q and we_q against clk_g: each must arrive no later than its settled
+time in the netlist straight from Yosys plus its margin in the access bench, less the 0.2 ns that
+the margin rows keep (addr_q 0.42 ns and din_q 0.30 ns behind clk_g at the fast corner). Inputs
+may settle up to 7 ns after an edge and change at the edge itself, which gives the datasheet's
+3 ns setup and 0 ns hold. The flow puts no buffer on the ports and builds no clock tree (see Design
+failures), so the routed netlist holds the 67 cells of the synthesis, and it has no routing or
+antenna violation. Every macro bench uses that netlist (spice/sram16x16_ctrl.sp), and CI compares
+it with the one that the flow bench rebuilds.
+
+The flow bench of the same run gave no violation, a worst setup slack of 0.153 ns and a worst hold
+slack of 0.104 ns over the two corners with the derate. The setup figure is that of the din_q bounds
+against clk_g, so the access bench's data margin at ff (0.374 ns against its 0.2 ns limit) is the
+same margin seen from the transistors. The whole flow runs in about a minute on one thread and
+gives the same netlist on every run.
+
+The logic testbench (tb/sram16x16_tb.sv) runs the model with the RTL and the typical parameters:
+March C- on a solid and an alternating background, read after write, 400 random accesses against a
+scoreboard, 32 cycles with ce low while the inputs toggle, and reset asserted 2 ns into a write and
+into a read. It checks dout at the read time plus 0.5 ns and again at the end of the cycle, counts
+every unknown or wrong bit and every change of dout outside a read, and compares the model's
+access count with the expected one. The reset test (tb/reset_tb.sv) starts four copies of the RTL
+with every register unknown and the data inputs unknown, holds rst_n low with ce low, ce high and
+ce unknown, and asserts it in the middle of an access, then counts unknown output bits.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - row7_takes_row5_predecode
+     - row 7's NOR takes row 5's predecode line
+     - no_stray_row (timing bench)
+   * - replica_pullup_ten_times_long
+     - the replica predecode gate's pull-up in the timing generator drawn with l = 1.5 um
+     - model_read: the model reads in over 5 ns at ss
+   * - reset_below_ce
+     - the registers' reset tested after ce, so it loses its priority
+     - logic_reset: unknown inputs loaded during reset stay on the outputs
+   * - wordline_via_one_side
+     - a word line's via2 drawn on one side of the cell only
+     - LVS of the column
 
 CPU time
 --------
@@ -445,9 +613,54 @@ the sign-off run of ae3cf66, six at a time on 8 cores, read off their files' tim
    * - timing, one corner
      - 1.5 to 2 min
 
-Each whole-macro run holds about 3 GB, so make test runs six at a time (see Design failures), and
-the sign-off run of the macro takes 38 min against 25.5 min with eight at a time on the
-schematic.
+Each whole-macro run holds about 3 GB. The kit's transistors are subcircuits that hold their 45
+binned models, so ngspice keeps a copy of those models for every device, about 0.65 MB a device in
+the whole macro; `set ngbehavior=hs` left a whole-macro run at 3.0 GB. signoff starts the runs in
+the order of the rows, the five function runs and then the access runs first, and eight at a time
+had three runs killed by the kernel. make test therefore runs seven at a time.
+
+The function bench lets ngspice's step grow to 0.5 ns between edges, since it judges only the
+logic levels at the ends of the cycles. At ss every sampled cell, output and sae value stayed within
+30 mV of the run with a 0.1 ns limit, no level changed, and the run took 884 s against 1107 s (one
+run on a quiet machine, against the sign-off run of ae3cf66). The write_pulse and offset benches
+keep their fine steps: at 40 ps the word-line width moved by 0.7% to 2%, and at 20 ps four of ten
+offset samples moved by one step of the search (0.25 mV).
+
+The runs of the sign-off run of a48125c, seven at a time, read off their files' times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU time
+   * - function, extracted column
+     - 5
+     - 11 min 37 s (sf_hot) to 16 min 31 s (fs_cold), 69 min in all
+   * - access
+     - 5
+     - 20 min in all
+   * - energy
+     - 1
+     - 3 min 25 s
+   * - offset
+     - 150
+     - 43 min in all
+   * - write_pulse
+     - 150
+     - 55 min in all
+   * - model
+     - 5
+     - 2 min 10 s to 2 min 30 s each
+   * - timing
+     - 5
+     - 1 min 5 s to 1 min 29 s each
+   * - flow (OpenROAD flow and OpenSTA)
+     - 1
+     - 51 s
+   * - snm, write, hold, leakage, logic
+     - 362
+     - 5 min in all
 
 Crossing corners
 ----------------

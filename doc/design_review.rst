@@ -39,7 +39,8 @@ First review
        closed, so the registers stay unknown.
      - serious
      - Registers on clk, reset with priority over ce. The clock gate takes ce and rst_n.
-     - logic_reset (pending, the logic bench is not built yet).
+     - logic_reset (Icarus reset test with ce low, ce high, ce unknown and reset in mid-access),
+       and the planted fault reset_below_ce, which it catches.
    * - 4
      - A latch set by the level of clk_g restarts while a long clock pulse is high.
      - serious
@@ -151,9 +152,10 @@ Second review
      - The margins before wl_en and wen are measured on the synthesised logic netlist, not the
        routed one, so routing skew on addr_q could open a word line early.
      - serious
-     - The benches are to take the routed netlist once the logic goes through the flow, and the
-       flow is to bound the arrival of addr_q, din_q and we_q against clk_g.
-     - Not built yet, listed in signoff/pending.
+     - The benches take the routed netlist of the OpenROAD flow, and the flow bounds the arrival
+       of addr_q, din_q and we_q against clk_g at its slow and fast corners.
+     - flow_setup_slack (flow bench); address_margin and data_margin on the routed netlist
+       (access bench); CI compares the committed netlist with the flow bench's rebuild.
    * - S3
      - No row ties the macro's own write pulse to the flip time with mismatch.
      - serious

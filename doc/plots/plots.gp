@@ -59,9 +59,11 @@ set ylabel "samples"
 set style fill solid 0.6 border -1
 set boxwidth 0.9
 set yrange [0:*]
+set ytics 1
 bin(x) = floor(x) + 0.5
 plot dir."/offset.dat" using (bin($2)):(1.0) smooth frequency with boxes notitle
 set style fill empty
+set ytics autofreq
 set autoscale
 
 # read access at each corner, model against transistors
@@ -69,9 +71,9 @@ set output "doc/plots/model_access.png"
 set title "Read access, clock edge to dout, model and extracted column (model bench)"
 set xlabel "corner"
 set ylabel "ns"
-set yrange [0:5.5]
+set yrange [0:6.5]
 set xrange [-0.6:4.6]
-set key top left
+set key top left horizontal
 set style fill solid 0.7 border -1
 set boxwidth 0.35
 plot dir."/model.dat" using ($1-0.18):3:xtic(2) with boxes title "model", \

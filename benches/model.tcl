@@ -46,6 +46,7 @@ proc compose {name} {
     puts $out ".include [setting SIGNOFF_NETLIST]"
     puts $out ".include kit.spice"
     puts $out ".include wires.spice"
+    puts $out ".include [file join $root benches model_loads.sp]"
     puts $out [join [lrange $lines 1 end] \n]
     close $out
     return $deck

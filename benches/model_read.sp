@@ -59,25 +59,7 @@ Cwl13 wl13 0 8f
 Cwl14 wl14 0 8f
 Cwl15 wl15 0 8f
 
-* the other fifteen columns: periphery, the cells of rows 5 and 10, 30 fF for the rest of each
-* bit line, and the control and word-line wiring that the extracted column carries
-.subckt column_load pre_n wen din sae wl5 wl10 vdd vss
-Xpre bl blb pre_n vdd precharge
-Xwd bl blb din wen vdd vss write_driver
-Xsa bl blb sae dout vdd vss sense_amp
-Xrow5 bl blb wl5 vdd vss bitcell
-Xrow10 bl blb wl10 vdd vss bitcell
-Cbl bl vss 30f
-Cblb blb vss 30f
-Cwsae sae vss {c_sae_wire}
-Cwpre pre_n vss {c_pre_wire}
-Cwwen wen vss {c_wen_wire}
-Cwwl5 wl5 vss {c_wl_wire}
-Cwwl10 wl10 vss {c_wl_wire}
-Cdout dout vss 10f
-.ic v(bl)={vdd} v(blb)={vdd} v(xrow5.q)={vdd} v(xrow5.qb)=0 v(xrow10.q)=0 v(xrow10.qb)={vdd}
-.ic v(xsa.q)=0 v(xsa.qn)={vdd}
-.ends column_load
+* the other fifteen columns as loads (benches/model_loads.sp)
 
 Xload1 pre_n wen din_q1 sae wl5 wl10 vdd 0 column_load
 Xload2 pre_n wen din_q2 sae wl5 wl10 vdd 0 column_load

@@ -52,27 +52,8 @@ Cwl13 wl13 0 8f
 Cwl14 wl14 0 8f
 Cwl15 wl15 0 8f
 
-* The sixteen columns: periphery, the cells of rows 5 and 10, 30 fF for the rest of each bit
-* line, and the control and word-line wiring that the extracted column carries. Row 5 holds 1
-* and row 10 holds 0, as in the column run. din_q, which the column run
-* replays, drives one write driver as in the macro; the other fifteen share a register.
-.subckt column_load pre_n wen din sae wl5 wl10 vdd vss
-Xpre bl blb pre_n vdd precharge
-Xwd bl blb din wen vdd vss write_driver
-Xsa bl blb sae dout vdd vss sense_amp
-Xrow5 bl blb wl5 vdd vss bitcell
-Xrow10 bl blb wl10 vdd vss bitcell
-Cbl bl vss 30f
-Cblb blb vss 30f
-Cwsae sae vss {c_sae_wire}
-Cwpre pre_n vss {c_pre_wire}
-Cwwen wen vss {c_wen_wire}
-Cwwl5 wl5 vss {c_wl_wire}
-Cwwl10 wl10 vss {c_wl_wire}
-Cdout dout vss 10f
-.ic v(bl)={vdd} v(blb)={vdd} v(xrow5.q)={vdd} v(xrow5.qb)=0 v(xrow10.q)=0 v(xrow10.qb)={vdd}
-.ic v(xsa.q)=0 v(xsa.qn)={vdd}
-.ends column_load
+* The sixteen columns as loads (benches/model_loads.sp). din_q, which the column run replays,
+* drives one write driver as in the macro; the other fifteen share a register.
 
 Xload0 pre_n wen din_q sae wl5 wl10 vdd 0 column_load
 Xload1 pre_n wen din_other sae wl5 wl10 vdd 0 column_load

@@ -156,8 +156,9 @@ model/sram16x16.sv is a timed real-number SystemVerilog model of the macro for s
 It holds the interface logic as RTL, and times the word line, the bit lines, sense enable and dout
 from parameters measured at one corner (model/params/ holds the typical ones; the model bench
 writes a file for each corner). Simulate it with ``+params=FILE``. The model bench checks it against
-the transistors on read access at every corner. On commit a48125c the two agreed within 0.6%, and
-the model read in 3.024 ns at ss against the 5 ns limit.
+the transistors on read access at every corner. In the sign-off run of commit a48125c the two
+agreed within 0.6% (model against the model bench's read of the extracted column), and the model
+read in 3.024 ns at ss against the 5 ns limit.
 
 .. image:: plots/model_access.png
 

@@ -277,7 +277,8 @@ Design failures
      - The synthesis script marked lpflow and probe cells as dont_use. The OpenROAD flow now does
        the synthesis, and the platform's own dont_use list holds the same cells.
    * - With the routed netlist of the stock flow, a random word write took 7.465 pJ at tt (energy
-       bench, extracted column), against 5.976 pJ with the netlist straight from Yosys.
+       bench, extracted column, one run on the flow's first netlist), against 5.976 pJ with the
+       netlist straight from Yosys.
      - The flow built a clock tree of six clkbuf_16 with a dummy load for 22 registers, put a
        buffer on every input and 44 dlygate4sd3 hold cells on them. The tree delayed the
        registers' clock but not the clock gate's, so inputs that may change at the edge needed
@@ -288,19 +289,26 @@ Design failures
        routed: 5.976 pJ at tt and margins of 0.458 and 0.374 ns at ff (energy and access benches,
        extracted column, on that netlist).
    * - With the drawn sae wiring (9.5 fF a column, summed from the extraction) in the timing
-       bench, the read word line closed 0.094 ns (ss) and 0.049 ns (ff) before sae rose.
+       bench (schematic blocks), the read word line closed 0.094 ns (ss) and 0.049 ns (ff) before
+       sae rose.
      - The 6/3 um sae driver had been sized for the schematic's 12 fF of sae wire in all. The
        drawn line carries 152 fF of wiring besides the sixteen sense amplifiers.
      - The last two sae stages twice as wide (12/6 and 5/2.5 um). The word line now closes
        0.024 ns (ff) to 0.057 ns (fs_cold) after sae rises (timing bench with the drawn wiring,
-       each corner, commit 028d180).
-   * - The model bench's own transistor read was 9.7% to 11.1% faster than the access bench
-       (1.868 against 2.10 ns at tt).
+       schematic, each corner, on the circuits of commit 028d180).
+   * - The model bench's own transistor read (extracted column among load columns) was 9.7% to
+       11.1% faster than the access bench's (extracted column, sign-off run of ae3cf66), 1.868
+       against 2.10 ns at tt.
      - Its fifteen load columns were schematics without the drawn wiring of sae, pre_n, wen and
        the word lines.
      - The bench sums the wiring capacitance of those nets in the extracted column it is given
        and adds it to each load column: 2.040 ns at tt against the access bench's 2.10 ns (both
        before the sae driver was widened).
+   * - A sign-off run of the macro with eight runs at a time lost three whole-macro runs to the
+       kernel's out-of-memory killer.
+     - Each whole-macro run holds about 3 GB, and signoff starts the runs in the order of the
+       rows, so the five function runs and three access runs started together (24 GB).
+     - make test runs seven at a time (21 GB at the start). Eight only fit with smaller runs.
 
 Missed rows
 -----------
@@ -622,9 +630,10 @@ had three runs killed by the kernel. make test therefore runs seven at a time.
 The function bench lets ngspice's step grow to 0.5 ns between edges, since it judges only the
 logic levels at the ends of the cycles. At ss every sampled cell, output and sae value stayed within
 30 mV of the run with a 0.1 ns limit, no level changed, and the run took 884 s against 1107 s (one
-run on a quiet machine, against the sign-off run of ae3cf66). The write_pulse and offset benches
-keep their fine steps: at 40 ps the word-line width moved by 0.7% to 2%, and at 20 ps four of ten
-offset samples moved by one step of the search (0.25 mV).
+run on a quiet machine, extracted column, against the sign-off run of ae3cf66). The write_pulse and
+offset benches keep their fine steps: at 40 ps the word-line width moved by 0.7% to 2% (write_pulse, tt and ss, no
+mismatch), and at 20 ps four of ten offset samples moved by one step of the search, 0.25 mV (offset
+bench, ss); both extracted column, one-off runs not kept.
 
 The runs of the sign-off run of a48125c, seven at a time, read off their files' times:
 

@@ -1,40 +1,15 @@
 # Parameter file and figure lines of the logic bench
+source [file join [file dirname [info script]] model_measure.tcl]
 
 namespace eval logic {
     variable period_ns 10.0
     variable margin_ns 0.5
     variable end_check_ns 0.2
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
-# "name value" lines; blank lines and lines starting with # or // are skipped
+# the model's own reader, so the logic bench takes exactly the files that the model takes
 proc logic::read_params {path} {
-    variable number
-    if {![file isfile $path]} {
-        error "parameter file $path missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    set params [dict create]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string match #* $line] || [string match //* $line]} continue
-        if {![regexp "^(\[A-Za-z_\]\[A-Za-z0-9_\]*)\[ \t\]+($number)\$" $line -> name value]} {
-            error "$path:$line_number: not a \"name value\" line: $line"
-        }
-        if {[dict exists $params $name]} {
-            error "$path:$line_number: $name given twice"
-        }
-        dict set params $name [expr {double($value)}]
-    }
-    if {[dict size $params] == 0} {
-        error "$path holds no parameter"
-    }
-    return $params
+    return [model::read_parameters $path]
 }
 
 proc logic::param {params name} {

@@ -26,19 +26,19 @@ test logic-params-read {every line of the typical set} -body {
 
 test logic-params-missing {a missing file fails} -body {
     params logic_nofile.params
-} -returnCodes error -match glob -result {*missing}
+} -returnCodes error -match glob -result {no parameter file *}
 
 test logic-params-garbled {a value with a unit glued on fails} -body {
     params logic_garbled.params
-} -returnCodes error -match glob -result {*:7: not a "name value" line*}
+} -returnCodes error -match glob -result {*line 7 is not a number: '1.4ns'}
 
 test logic-params-twice {a name given twice fails} -body {
     params logic_twice.params
-} -returnCodes error -match glob -result {*gate_ns given twice}
+} -returnCodes error -match glob -result {*sets gate_ns twice}
 
 test logic-params-empty {a file with no parameter fails} -body {
     params logic_empty.params
-} -returnCodes error -match glob -result {*holds no parameter}
+} -returnCodes error -match glob -result {*has no vdd_v}
 
 # read and sample times
 test logic-read-known {gate, sae and the slower sense edge} -body {

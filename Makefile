@@ -52,11 +52,15 @@ demo: netlists layout
 unit:
 	tclsh tests/all.tcl
 
-# Each whole-macro run (function, access, energy) holds about 3 GB, and signoff starts the runs in
-# the order of the rows: the five function runs and then the access runs first. Seven at a time
-# keep that start at 21 GB on a 24 GB machine; eight were killed by the kernel.
-SIGNOFF_CORES ?= 7
+# Each whole-macro run (function, access, energy) holds about 3.3 GB, and signoff starts the runs
+# in the order of the rows, the five function runs and then the access runs first. So the runs at
+# once are the smaller of the cores and the available memory over 3.3 GB: seven on 8 cores and
+# 24 GB, two on a two-core machine, where more runs than cores would push each function run past
+# its own time-out.
+SIGNOFF_CORES ?= $(shell cores=$$(nproc); runs=$$(awk '/^MemAvailable:/ {print int($$2 * 1024 / 3.3e9)}' /proc/meminfo); \
+	[ -n "$$runs" ] && [ "$$runs" -lt "$$cores" ] && cores=$$runs; [ "$$cores" -lt 1 ] && cores=1; echo $$cores)
 signoff: netlists layout
+	@echo "signoff: $(SIGNOFF_CORES) runs at once"
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(SIGNOFF_CORES) || exit 1; done
 
 test: unit signoff

@@ -296,7 +296,7 @@ proc access_deck {file} {
     }
 
     set out [open $file w]
-    header $out "sram16x16 access: read access, bit-line split, address and data margins" $cycles
+    header $out "sram16x16 access: read access, bit-line split, address and data margins, far-column order" $cycles
     initial_state $out $rows 0x5555
     puts $out ""
     puts $out ".tran 50p [fmt [clk_edge [llength $cycles]]]"
@@ -307,7 +307,7 @@ proc access_deck {file} {
     set inner {}
     for {set i 0} {$i < 4} {incr i} { lappend inner v(xdut.addr_q$i) }
     for {set i 0} {$i < 16} {incr i} { lappend inner v(xdut.din_q$i) }
-    puts $out "save v(clk) v(vdd) v(xdut.sae) v(xdut.wl_en) v(xdut.wen) v(xdut.wl5) v(xdut.wl10) [join [dout_nodes]] [join $bit_lines] [join $inner]"
+    puts $out "save v(clk) v(vdd) v(xdut.sae) v(xdut.wl_en) v(xdut.wen) v(xdut.wl0) v(xdut.wl5) v(xdut.wl10) v(xdut.wl15) [join [dout_nodes]] [join $bit_lines] [join $inner]"
     puts $out "run"
     puts $out "wrdata read.dat v(clk) v(xdut.wl10) v(xdut.wl5) v(xdut.bl0) v(xdut.blb0) v(xdut.sae) v(dout0)"
     puts $out "let supply = v(vdd)\[0\]"
@@ -340,6 +340,20 @@ proc access_deck {file} {
             puts $out "echo $kind $k \$&clock$k \$&$enable$k [join $names] >> samples.txt"
         }
     }
+    # writes at the far column: the driven bit line at 10% ahead of the word line at 50%
+    puts $out "let tenth = supply / 10"
+    foreach {k row line} {2 15 blb 3 0 bl} {
+        puts $out "let driven$k = -1"
+        puts $out "meas tran driven$k when v(xdut.${line}15)=\$&tenth fall=1 td=[fmt [clk_edge $k]]"
+        puts $out "let opened$k = -1"
+        puts $out "meas tran opened$k when v(xdut.wl$row)=\$&half rise=1 td=[fmt [clk_edge $k]]"
+        puts $out "echo bitline $k \$&clock$k \$&driven$k \$&opened$k >> samples.txt"
+        puts $out "let low$k = -1"
+        puts $out "let restored$k = -1"
+        puts $out "meas tran low$k when v(xdut.${line}15)=\$&half fall=1 td=[fmt [clk_edge $k]]"
+        puts $out "meas tran restored$k when v(xdut.${line}15)=\$&half rise=1 td=[fmt [clk_edge $k]]"
+        puts $out "echo lowline $k \$&clock$k \$&low$k \$&restored$k >> samples.txt"
+    }
     # reads: access, split and address margin
     foreach {k row} {4 5 5 10 6 5} {
         puts $out "let wl_en$k = -1"
@@ -355,6 +369,9 @@ proc access_deck {file} {
             puts $out "meas tran split${k}_$c find split$c at=\$&sae$k"
             lappend splits \$&split${k}_$c
         }
+        puts $out "let closed$k = -1"
+        puts $out "meas tran closed$k when v(xdut.wl$row)=\$&half fall=1 td=[fmt [clk_edge $k]]"
+        puts $out "echo wordline $k \$&clock$k \$&sae$k \$&closed$k >> samples.txt"
         puts $out "echo read $k \$&clock$k [join $times] >> samples.txt"
         puts $out "echo split $k [checkerboard $row] [join $splits] >> samples.txt"
         if {$k > 4} {

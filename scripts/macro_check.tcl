@@ -206,6 +206,10 @@ proc print_words {samples} {
 # read_ns: slowest dout 50% crossing after the clock's 50% edge, over every measured read.
 # split_mv: smallest bit-line split at sae, signed so that a split the wrong way is negative.
 # addr_margin_ns and din_margin_ns: wl_en and wen rising after the last addr_q and din_q crossing.
+# bl_to_wl_ns: the far column's driven bit line at 10% ahead of the word line at 50%, writes.
+# sae_to_wl_ns: the word line falling after sae rising, reads. Both the least over their cycles.
+# bl_low_ns: the longest time a write holds the far column's driven bit line under vdd/2, during
+# which the other fifteen cells on that side have no pull-down tail.
 proc check_access {samples} {
     supply $samples
     set read_ns {}
@@ -243,10 +247,23 @@ proc check_access {samples} {
         }
         lappend margins [tcl::mathfunc::min {*}$values]
     }
+    set orders {}
+    foreach kind {bitline wordline lowline} {
+        set values {}
+        foreach words [lines_of $samples $kind] {
+            lassign [numbers $words 4 "$kind line"] k clock first second
+            if {$first < $clock || $second < $clock} { fail "a $kind edge is missing in cycle $k" }
+            lappend values [expr {($second - $first) * 1e9}]
+        }
+        lappend orders [expr {$kind eq "lowline" ? [tcl::mathfunc::max {*}$values] : [tcl::mathfunc::min {*}$values]}]
+    }
     puts "read_ns = [format %.4f [tcl::mathfunc::max {*}$read_ns]]"
     puts "split_mv = [format %.2f [tcl::mathfunc::min {*}$split_mv]]"
     puts "addr_margin_ns = [format %.4f [lindex $margins 0]]"
     puts "din_margin_ns = [format %.4f [lindex $margins 1]]"
+    puts "bl_to_wl_ns = [format %.4f [lindex $orders 0]]"
+    puts "sae_to_wl_ns = [format %.4f [lindex $orders 1]]"
+    puts "bl_low_ns = [format %.4f [lindex $orders 2]]"
 }
 
 # write_pj: mean supply energy of a write cycle. errors: bits of the written row that do not

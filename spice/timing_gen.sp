@@ -29,8 +29,8 @@ Xrl3n vss rep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 Xrl4n vss rep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * delay chain taps
-* The read word line is open from t_open to t_read, the write word line from t_open to t_write,
-* which gives about 1 ns at fs_cold for a write flip budgeted at 0.5 ns.
+* The read word line opens at t_open and closes once sae is up, the write word line is open from
+* t_open to t_write, which gives about 1 ns at fs_cold for a write flip budgeted at 0.5 ns.
 * Xda after the replica holds the address margin above 0.2 ns and lets the driven bit line reach 0 first.
 Xda rep vss vss vdd vdd t_open sky130_fd_sc_hd__clkdlybuf4s25_1
 Xdr t_open vss vss vdd vdd t_read sky130_fd_sc_hd__clkdlybuf4s25_1
@@ -43,12 +43,12 @@ Xdx t_release vss vss vdd vdd end sky130_fd_sc_hd__clkdlybuf4s15_1
 Xird we_q vss vss vdd vdd rd sky130_fd_sc_hd__inv_1
 Xiwr t_write vss vss vdd vdd t_write_n sky130_fd_sc_hd__inv_1
 Xirl t_release vss vss vdd vdd t_release_n sky130_fd_sc_hd__inv_1
-* read word line closes just after sae rises
-* Two buffers keep the word line up past sae at every corner, also with the full load of
-* sixteen sense amplifiers on sae; one left it only 5.5 ps after sae at tt.
-Xbrd t_read vss vss vdd vdd t_read_mid sky130_fd_sc_hd__buf_1
-Xbre t_read_mid vss vss vdd vdd t_read_late sky130_fd_sc_hd__buf_1
-Xnrd t_read_late rd vss vss vdd vdd read_off_n sky130_fd_sc_hd__nand2_1
+
+* read word line closed by sae itself
+* The gate takes sae off the line that reaches the sixteen sense amplifiers, so the word line
+* can only fall after sae has risen there, whatever the corner or the load on sae. A tap of the
+* delay chain raced the sae driver and lost at sf, 1.62 V, -40 C.
+Xnrd sae rd vss vss vdd vdd read_off_n sky130_fd_sc_hd__nand2_1
 
 * precharge release, 16 precharge blocks
 * clear also holds pre_n low, so a latch that powers up set cannot lift the precharge

@@ -149,6 +149,9 @@ proc access_samples {first second} {
     set din {}
     for {set i 0} {$i < 16} {incr i} { lappend din 1.5e-9 }
     lappend lines "din 2 1e-9 2.0e-9 [join $din]"
+    lappend lines "bitline 2 1e-9 1.6e-9 1.75e-9" "bitline 3 11e-9 11.5e-9 11.9e-9"
+    lappend lines "wordline 4 21e-9 22.0e-9 22.3e-9" "wordline 5 31e-9 32.1e-9 32.15e-9"
+    lappend lines "lowline 2 1e-9 1.7e-9 4.2e-9" "lowline 3 11e-9 11.6e-9 14.7e-9"
     return [join $lines \n]
 }
 
@@ -156,6 +159,44 @@ test access-known {slowest output, smallest split and margins} -body {
     lassign [run_check access [access_samples late early]] status output
     list [figure $output read_ns] [figure $output split_mv] [figure $output addr_margin_ns] [figure $output din_margin_ns]
 } -result {2.5000 65.00 0.3000 0.5000}
+
+test access-far-column {least bit-line lead and word-line lag over their cycles} -body {
+    lassign [run_check access [access_samples late early]] status output
+    list [figure $output bl_to_wl_ns] [figure $output sae_to_wl_ns]
+} -result {0.1500 0.0500}
+
+test access-low-bitline {longest time a driven bit line stays low, in either order} -body {
+    lassign [run_check access [access_samples late early]] status first
+    set text [string map {"lowline 2 1e-9 1.7e-9 4.2e-9" "lowline 2 1e-9 1.7e-9 5.2e-9"} [access_samples late early]]
+    lassign [run_check access $text] status second
+    list [figure $first bl_low_ns] [figure $second bl_low_ns]
+} -result {3.1000 3.5000}
+
+test access-low-bitline-never-restored {a bit line left low fails} -body {
+    set text [string map {"lowline 3 11e-9 11.6e-9 14.7e-9" "lowline 3 11e-9 11.6e-9 -1"} [access_samples late early]]
+    lassign [run_check access $text] status output
+    set status
+} -result 1
+
+test access-far-column-order {the least lead is found in either order} -body {
+    set text [string map {"bitline 2 1e-9 1.6e-9 1.75e-9" "bitline 2 1e-9 1.6e-9 2.0e-9"
+        "bitline 3 11e-9 11.5e-9 11.9e-9" "bitline 3 11e-9 11.5e-9 11.6e-9"
+        "wordline 4 21e-9 22.0e-9 22.3e-9" "wordline 4 21e-9 22.0e-9 21.98e-9"} [access_samples late early]]
+    lassign [run_check access $text] status output
+    list [figure $output bl_to_wl_ns] [figure $output sae_to_wl_ns]
+} -result {0.1000 -0.0200}
+
+test access-far-column-missing-edge {a bit line that never fell fails} -body {
+    set text [string map {"bitline 3 11e-9 11.5e-9" "bitline 3 11e-9 -1"} [access_samples late early]]
+    lassign [run_check access $text] status output
+    set status
+} -result 1
+
+test access-far-column-no-line {no wordline line fails} -body {
+    set text [join [lsearch -all -inline -not -glob [split [access_samples late early] \n] wordline*] \n]
+    lassign [run_check access $text] status output
+    set status
+} -result 1
 
 test access-order {the slowest read is found in either order} -body {
     lassign [run_check access [access_samples early late]] status output

@@ -296,6 +296,16 @@ Design failures
      - The last two sae stages twice as wide (12/6 and 5/2.5 um). The word line now closes
        0.024 ns (ff) to 0.057 ns (fs_cold) after sae rises (timing bench with the drawn wiring,
        schematic, each corner, on the circuits of commit 028d180).
+   * - The timing bench at sf, 1.62 V, -40 C (a crossing corner, commit 4224a36) gave the read word
+       line closing 0.58 ps before sae rose, and 15 ps after it at ff, 1.98 V, -40 C.
+     - The word line was closed by a tap of the delay chain behind two buffers, and sae by its own
+       driver with the load of sixteen sense amplifiers. The two paths share nothing, so their order
+       moved with the corner.
+     - The read word line is closed by a NAND of sae itself and the read flag, so it cannot fall
+       before sae has risen on the line that reaches the sense amplifiers. The two buffers are gone.
+       The word line now falls 0.31 to 0.69 ns after sae at every crossing corner (timing bench,
+       schematic, commit d19e1b5), and the access bench judges the order at the far column on the
+       extraction.
    * - The model bench's own transistor read (extracted column among load columns) was 9.7% to
        11.1% faster than the access bench's (extracted column, sign-off run of ae3cf66), 1.868
        against 2.10 ns at tt.
@@ -804,3 +814,46 @@ values, so the passive crossings again differ from ss and ff only through the ki
 
 Every row of the three benches held at every crossing on the extraction, and no cell of the
 written column or of the held column changed state.
+
+The timing bench ran again at the seven crossings once the read word line was closed by sae, with
+`make crossings CROSSING_BENCHES=timing` on commit d19e1b5 (schematic). Every timing row held at
+every crossing. The table gives the three orders with the least margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bitline_before_wordline (ns)
+     - release_before_precharge (ns)
+     - wordline_after_sense (ns)
+   * - ss, 105 C, 1.62 V
+     - 0.277
+     - 0.276
+     - 0.650
+   * - ff, -40 C, 1.98 V
+     - 0.154
+     - 0.101
+     - 0.306
+   * - ff, 105 C, 1.62 V
+     - 0.200
+     - 0.177
+     - 0.464
+   * - sf, -40 C, 1.62 V
+     - 0.353
+     - 0.245
+     - 0.613
+   * - fs, 105 C, 1.62 V
+     - 0.209
+     - 0.219
+     - 0.549
+   * - ss, -40 C, 1.62 V, res and cap low
+     - 0.382
+     - 0.298
+     - 0.694
+   * - ff, 105 C, 1.98 V, res and cap high
+     - 0.145
+     - 0.140
+     - 0.342
+
+The sf, 1.62 V, -40 C case is kept as the project row wordline_after_sense_sf_cold, which runs the
+timing bench at sf_hot's process and supply at -40 C in every sign-off run.

@@ -1,7 +1,7 @@
-model bench: extracted column driven by the control lines of the timing run
+model bench: extracted column driven by the control lines of the logic run
 
-* replay.sp holds the sources of pre_n, wen, sae, wl5, wl10 and din, sampled in the timing run
-* and moved 12 ns earlier: reads of rows 5 and 10 at 3 and 13 ns, writes at 23 and 33 ns.
+* replay.sp holds the sources of pre_n, wen, sae, wl5, wl10 and din, built from the read and
+* the write cycle of the logic run: reads of rows 5 and 10 at 5 and 15 ns, writes at 25 and 35 ns.
 .include replay.sp
 
 * supplies; the column has its own, for its energy
@@ -29,7 +29,7 @@ Cload dout 0 10f
 set wr_singlescale
 set wr_vecnames
 save v(wl5) v(wl10) v(sae) v(bl) v(blb) v(dout) v(xcol.xcell5_q) v(xcol.xcell5_qb) v(xcol.xcell10_q) v(xcol.xcell10_qb) i(vcolumn)
-tran 10p 43n 0 25p
+tran 10p 44n 0 25p
 wrdata column.dat v(wl5) v(wl10) v(sae) v(bl) v(blb) v(dout) v(xcol.xcell5_q) v(xcol.xcell5_qb) v(xcol.xcell10_q) v(xcol.xcell10_qb) i(vcolumn)
 .endc
 

@@ -1,21 +1,20 @@
-* model bench: a column as a load on the control and word lines
-* Periphery, the cells of rows 5 and 10 (row 5 holds 1, row 10 holds 0), 30 fF for the rest of each
-* bit line, and the control and word-line wiring that the extracted column carries, whose values
-* benches/model.tcl writes into wires.spice.
-.subckt column_load pre_n wen din sae wl5 wl10 vdd vss
+* model bench: a lean column for the places of the macro's other columns
+* Periphery, the cells of two rows, and a capacitor on each bit line that brings it to the
+* extracted column's C_bl (c_rest, from the bitline run). The control and word-line wiring is
+* that of the extracted column, whose values benches/model.tcl writes into wires.spice. dout
+* carries a kit flip-flop's D pin (1.68 fF in its typical Liberty) and 10 fF of wire.
+.subckt column_load pre_n wen din sae wla wlb dout bl blb vdd vss params: c_rest=0
 Xpre bl blb pre_n vdd precharge
 Xwd bl blb din wen vdd vss write_driver
 Xsa bl blb sae dout vdd vss sense_amp
-Xrow5 bl blb wl5 vdd vss bitcell
-Xrow10 bl blb wl10 vdd vss bitcell
-Cbl bl vss 30f
-Cblb blb vss 30f
+Xrowa bl blb wla vdd vss bitcell
+Xrowb bl blb wlb vdd vss bitcell
+Cbl bl vss {c_rest}
+Cblb blb vss {c_rest}
 Cwsae sae vss {c_sae_wire}
 Cwpre pre_n vss {c_pre_wire}
 Cwwen wen vss {c_wen_wire}
-Cwwl5 wl5 vss {c_wl_wire}
-Cwwl10 wl10 vss {c_wl_wire}
-Cdout dout vss 10f
-.ic v(bl)={vdd} v(blb)={vdd} v(xrow5.q)={vdd} v(xrow5.qb)=0 v(xrow10.q)=0 v(xrow10.qb)={vdd}
-.ic v(xsa.q)=0 v(xsa.qn)={vdd}
+Cwwla wla vss {c_wl_wire}
+Cwwlb wlb vss {c_wl_wire}
+Cdout dout vss 11.68f
 .ends column_load

@@ -155,10 +155,12 @@ Read access against the model
 model/sram16x16.sv is a timed real-number SystemVerilog model of the macro for system simulation.
 It holds the interface logic as RTL, and times the word line, the bit lines, sense enable and dout
 from parameters measured at one corner (model/params/ holds the typical ones; the model bench
-writes a file for each corner). Simulate it with ``+params=FILE``. The model bench checks it against
-the transistors on read access at every corner. In the sign-off run of commit a48125c the two
-agreed within 0.6% (model against the model bench's read of the extracted column), and the model
-read in 3.024 ns at ss against the 5 ns limit.
+writes a file for each corner). Simulate it with ``+params=FILE``. The model bench checks it at
+every corner against a transistor read of its own, of rows and random words that none of the
+parameter runs uses, on read access, bit-line split and write energy. The figures and the plot
+below come from the sign-off run of commit a48125c, whose model bench still compared the model
+with the read its sense delays came from: the two agreed within 0.6%, and the model read in
+3.024 ns at ss against the 5 ns limit. The design notes give the independent comparison.
 
 .. image:: plots/model_access.png
 

@@ -309,6 +309,31 @@ Design failures
      - Each whole-macro run holds about 3 GB, and signoff starts the runs in the order of the
        rows, so the five function runs and three access runs started together (24 GB).
      - make test runs seven at a time (21 GB at the start). Eight only fit with smaller runs.
+   * - model_agreement could not fail. C_bl doubled, C_bl ten times and I_read halved all left
+       the model's read at 1.9010 ns (typical parameters of commit 4224a36, read bench in Icarus).
+     - The model's read was gate_ns + sae_ns + a sense delay, each measured with the loads and
+       edges of the very transistor read it was compared with; I_read, C_bl and the offset only
+       decided the bit's value.
+     - The sense delay follows from the split at sae by regeneration, with t0 and tau from the
+       sense run, and the model is compared with an independent read of other rows and random
+       words through sixteen observed columns, on the split and the write energy as well (see
+       Model).
+   * - The operating point of the model bench's read and timing decks went into dynamic gmin
+       stepping and took 68 of the read's 124 s at tt (old decks, one-off runs).
+     - The lean columns' .ic lines on their cells and sense-amplifier latches. The decks without
+       them found their operating point directly.
+     - The logic run and the independent read start from their .ic values (uic), and the reset
+       cycle settles the logic. On the old read deck this moved the read of 1 by 6 ps and the
+       read of 0 by under 0.1 ps.
+   * - A 100 ps step limit halved the time of the old read deck but moved both reads by about
+       70 ps at tt (one-off run).
+     - Too few points on the clock and sense edges.
+     - The model decks keep their 25 ps limit.
+   * - The model's split at sae was 5% below the transistors' (373 against 394 mV, independent
+       read at tt, first run of the bench).
+     - I_read came from the low bit line's drop below vdd. The release of pre_n lifts both bit
+       lines, so the drop understated the split.
+     - I_read comes from the split at sae (384 mV at tt).
 
 Missed rows
 -----------
@@ -456,85 +481,193 @@ Model
 
 The model (model/sram16x16.sv) keeps the interface logic as RTL and writes the rest as its
 equations. An access starts gate_ns after the clock edge, at the gated clock. The word line rises
-wl_en_ns + decoder_ns later. The bit line on the side of each cell that holds 0 then falls at
-I_read / C_bl until sae rises or the word line closes, whichever comes first. At sae_ns the split
-less the offset decides each output, which moves sense_rise_ns or sense_fall_ns later. A write
+wl_en_ns + decoder_ns later and falls wl_off_read_ns (read) or wl_off_write_ns (write) after the
+start. In a read, the bit line on the side of each cell that holds 0 falls at I_read / C_bl from
+the word line's rise until sae, or until the word line closes if that comes first, so the split
+at sae is (at most vdd)::
+
+    split = I_read / C_bl * (min(sae_ns, wl_off_read_ns) - wl_en_ns - decoder_ns)
+
+The split less the sense amplifier's offset decides each output, and the StrongARM regenerates
+from it to the full swing, so dout moves this long after sae::
+
+    t_sense = t0 + tau * ln(vdd / |split - offset|)
+
+It takes sense_rise_t0_ns or sense_fall_t0_ns as t0 for the edge that dout takes. A write
 flips the row once its word line has been open for flip_ns, and leaves it unknown after a shorter
 pulse. Each access adds its read or write energy. Nothing is typed into the model: it stops with an
 error if the parameter file is missing, or a name in it is missing, unknown, repeated or garbled.
 
-The model bench (benches/model.tcl) measures the parameters at its corner in five short runs: the
-interface logic with its real loads (clock gate and register delays), the timing generator with
-the decoder and sixteen load columns (the taps and the decoder delay), the extracted column's bit
-line charged through a full swing (C_bl), the extracted column replaying the timing run's control
-waveforms (the split at sae, I_read, the sense delays and the flip time), and a six-step offset
-bisection on the extracted column without mismatch. It then reads rows 5 and 10 in the model in
-Icarus, and the same two reads on the transistors: the extracted column with the decoder, the
-timing generator and the routed interface logic as schematics, and fifteen load columns that carry
-the control and word-line wiring summed from the extraction. The locked row compares these two.
+As an example, the typical parameters of the tt run below give a split of 69.8 uA / 58.9 fF over
+0.325 ns (Icarus rounds each delay to 1 ps), 385 mV, and a falling dout
+0.461 + 0.0149 ln(1800 / 385) = 0.484 ns after sae. The
+sense amplifier starts from several hundred millivolts and most of its delay is t0, so doubling
+C_bl would add only tau ln 2 = 10 ps to the read. An error in C_bl or I_read shows in the split,
+which the bench compares as well.
 
-The figures below come from the model and access benches of the sign-off run of commit a48125c.
-The model and the model bench's own transistor read agree within 0.6% at every corner, because the
-model takes its taps from the same timing generator and its sense delays from the same column. The
-model bench's transistor read is 0.1% (ss) to 2.8% (ff) faster than the access bench's read of the
-whole macro in the same run. The access bench reads every row of a checkerboard through sixteen
-extracted columns and takes the slowest output, where the model bench reads rows 5 and 10 of one
-extracted column among fifteen load columns.
+Parameters
+~~~~~~~~~~
+
+The model bench (benches/model.tcl) measures the parameters at its corner in five short runs.
+None of them is the read that the model is compared with.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit and stimulus
+     - Parameters
+   * - bitline
+     - The extracted column's bit line, and that of a bare lean column, driven through a full
+       swing with everything else off
+     - c_bl_ff from the charge over the swing; the lean columns' bit-line capacitor is the
+       difference between the two
+   * - logic
+     - The routed interface logic, the timing generator and the decoder with sixteen lean columns
+       (below); a reset, a read of row 5 and a write of 1 into row 10
+     - gate_ns and clk_to_q_ns (worst register output); wl_en_ns, decoder_ns (worst of the two
+       accesses), sae_ns, and the word line's fall in the read and in the write as it is measured,
+       whichever tap closes it; logic_read_pj and logic_write_pj from the supplies of the logic and
+       of the timing generator and decoder
+   * - column
+     - The extracted column replaying the logic run's pre_n, wen, sae, word-line and din waveforms:
+       reads of row 5 (holding 1) and row 10 (holding 0), writes of 0 into row 5 and 1 into row 10
+     - i_read_ua as C_bl times the split at sae over the time from the word line's 50% point to
+       sae's, the smaller of the two reads; flip_ns (worst); column_read_pj and column_write_pj
+   * - sense
+     - The extracted column with its word lines low, pre_n and sae copied from the logic run's
+       read, and a current pulse on one bit line that sets a split of nominally 150 or 600 mV and
+       ends 0.15 ns before sae, each split read as 1 and as 0
+     - sense_tau_ns from the slope of the delay against ln(vdd / split), the mean of the two
+       directions, and sense_rise_t0_ns and sense_fall_t0_ns through the middle of each
+       direction's two points
+   * - offset
+     - A six-step bisection on the extracted column without mismatch
+     - offset_mv
+
+A lean column holds a precharge, a write driver, a sense amplifier, the cells of the two rows
+that its run uses, a capacitor on each bit line that brings it to the extracted column's C_bl
+(46.2 fF with 12.7 fF of devices at tt), the control and word-line wiring summed from the
+extraction, and a dout load of a kit flip-flop's D pin and 10 fF. Its blocks are schematics.
+
+Independent read
+~~~~~~~~~~~~~~~~
+
+The bench then runs its own transistor read, which no parameter comes from: a reset, two writes
+of random words into rows 3 and 12 (seed 1607 of Tcl's generator, with the cells of both rows
+starting from random words too), and reads of both rows. The extracted column is column 0 and
+fifteen lean columns take the other places, each with its dout observed, behind the routed
+interface logic, the timing generator and the decoder. dout starts at the inverse of the first
+word, so every bit moves in the first read. The model runs the same sequence in Icarus
+(model/read_bench.sv). The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - read_ns, transistor_read_ns
+     - clock edge to the last dout that moves, the slower of the two reads, model and transistors
+   * - access_error_pct
+     - the larger of the two reads' errors of the model against the transistors (row
+       model_agreement)
+   * - split_error_pct
+     - the model's split at sae against the smallest of the sixteen columns' splits at sae, the
+       larger of the two reads' errors
+   * - energy_error_pct
+     - the model's write energy against the mean of the two transistor writes on the macro's
+       supply
+
+The lean columns' sense amplifiers are schematics without the drawn wiring, and their douts move
+about 0.1 ns before the extracted column's (tt run below), so the slowest bit of each read is
+column 0. The model's write energy is 6 to 7% above the transistors', because its logic and column
+parts come from writes that toggle every data register and flip every cell, where a random word
+toggles and flips about half of them.
+
+The table gives one model bench run a corner (`signoff sim signoff/sram16x16.toml model --corner
+CORNER`), on the circuits of commit 4224a36 with the bench described here. The model's figures
+come from the model with the parameters of its own run; the transistor figures come from the
+independent read, with the extracted column in column 0 and the other blocks as schematics. The
+splits are the model's and the smallest of the sixteen columns' in the first and the second read.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Model read (ns)
-     - Transistor read, model bench (ns)
-     - Error (%)
-     - Access bench read (ns)
-     - C_bl (fF)
-     - I_read (uA)
-     - sae to dout (ns)
+     - Transistor read (ns)
+     - Access error (%)
+     - Model split (mV)
+     - Transistor split, reads 1 / 2 (mV)
+     - Split error (%)
+     - Model write (pJ)
+     - Transistor write (pJ)
+     - Energy error (%)
+     - C_bl (fF) / I_read (uA) / tau (ps)
    * - tt
-     - 1.9010
-     - 1.9021
-     - 0.060
-     - 1.9545
-     - 58.9
-     - 67.6
-     - 0.4862
+     - 1.899
+     - 1.902
+     - 1.20
+     - 385
+     - 402 / 394
+     - 4.22
+     - 6.408
+     - 6.006
+     - 6.69
+     - 58.9 / 69.8 / 14.9
    * - ss
-     - 3.0240
-     - 3.0290
-     - 0.165
-     - 3.0265
-     - 58.5
-     - 50.9
-     - 0.7666
+     - 3.024
+     - 3.029
+     - 1.09
+     - 494
+     - 509 / 501
+     - 2.79
+     - 5.029
+     - 4.703
+     - 6.95
+     - 58.5 / 51.7 / 19.6
    * - ff
-     - 1.4920
-     - 1.4875
-     - 0.305
-     - 1.5306
-     - 59.1
-     - 89.5
-     - 0.3771
+     - 1.485
+     - 1.487
+     - 1.35
+     - 394
+     - 416 / 405
+     - 5.36
+     - 8.288
+     - 7.771
+     - 6.66
+     - 59.1 / 89.9 / 13.5
    * - sf_hot
-     - 2.3100
-     - 2.3080
-     - 0.086
-     - 2.3425
-     - 58.2
-     - 51.7
-     - 0.6011
+     - 2.304
+     - 2.308
+     - 0.82
+     - 366
+     - 383 / 374
+     - 4.41
+     - 5.170
+     - 4.845
+     - 6.70
+     - 58.2 / 52.9 / 18.0
    * - fs_cold
-     - 2.2880
-     - 2.3012
-     - 0.571
-     - 2.3197
-     - 59.0
-     - 50.2
-     - 0.6032
+     - 2.296
+     - 2.301
+     - 1.54
+     - 341
+     - 353 / 348
+     - 3.23
+     - 5.122
+     - 4.801
+     - 6.68
+     - 59.0 / 53.1 / 22.0
 
-The read current is the bit line's mean discharge between the word line's and sae's 50% points,
-C_bl times the drop at sae over that time.
+Every model read is within 1.6% of the transistors', against the specification's 15%. The error
+comes from the first read. Its slowest transistor bit is column 0 rising, because the lean
+columns' falling douts are faster, while the model times every column like column 0 and gives
+that read column 0's slower falling edge.
+The model's split is 2.8% to 5.4% below the transistors'. Both of its choices lean to the slow
+side: the word line opens at the later of the logic run's two decoder delays, and I_read is the
+smaller of the column run's two reads. The same bench on a copy with the planted
+timing-generator fault (below) read 5.603 ns in the model and 5.606 ns on the transistors at ss.
 
 Interface logic
 ---------------
@@ -579,7 +712,8 @@ Planted faults
      - no_stray_row (timing bench)
    * - replica_pullup_ten_times_long
      - the replica predecode gate's pull-up in the timing generator drawn with l = 1.5 um
-     - model_read: the model reads in over 5 ns at ss
+     - model_read: the model reads in 5.603 ns at ss (model bench on a copy with the patch
+       applied; 4.498 ns at fs_cold and 2.562 ns at ff, so ss alone catches it)
    * - reset_below_ce
      - the registers' reset tested after ce, so it loses its priority
      - logic_reset: unknown inputs loaded during reset stay on the outputs
@@ -670,6 +804,15 @@ The runs of the sign-off run of a48125c, seven at a time, read off their files' 
    * - snm, write, hold, leakage, logic
      - 362
      - 5 min in all
+
+The model bench was rebuilt after that run (see Model). Its runs at ss were timed beside the bench
+of commit 4224a36, the two started together on a machine busy with other ngspice jobs: 3 min 19 s
+against 4 min 8 s. The new bench spends 70 s on the logic run, 108 s on the independent read
+(55 ns, both from their .ic values) and 21 s on the bitline, column, sense and offset runs; the
+old one spent 59 s and 63 s on its interface-logic and timing runs and 113 s on its read, whose
+operating point alone took about half. In the conditions of the sign-off run above the new bench
+should take about 80% of the old one's 2 min 10 s to 2 min 30 s; it has not yet run in a sign-off
+run. The planted timing-generator fault reruns it at all five corners.
 
 Crossing corners
 ----------------

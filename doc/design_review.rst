@@ -213,3 +213,34 @@ what the benches could see.
        a rise of any other row past 10% of vdd is a stray.
      - no_stray_row at every corner; tests/timing_bench.test has two rows together and a 0.3 V
        glitch.
+
+Review of the signed-off macro
+------------------------------
+
+The macro signed off on the extracted column (commit 4224a36) was reviewed against its netlists,
+benches, model and layout scripts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6
+     - model_agreement could not fail. The model's read was gate_ns + sae_ns + a sense delay,
+       each measured with the loads and edges of the transistor read it was compared with, so
+       C_bl doubled, C_bl ten times and I_read halved all left the typical read at 1.9010 ns.
+       Energy was not compared.
+     - serious
+     - The model computes the split at sae from I_read / C_bl and the sense delay from the split
+       by regeneration, t0 + tau ln(vdd / split), with I_read and C_bl from the column alone and
+       t0 and tau from the sense amplifier at two splits. The model bench compares the model with
+       an independent read (rows 3 and 12, random words, sixteen observed columns) on read
+       access, split and write energy.
+     - model_agreement on the independent read at every corner; model.split_error_pct and
+       model.energy_error_pct printed; tests/model_sv.test (C_bl doubled and I_read halved move
+       read_ns by the equations' amount); the timing-generator fault caught by model_read (model
+       bench on a patched copy at ss).

@@ -1,4 +1,4 @@
-// Read access of the model, timed as the model bench times the transistor read.
+// Reads of the model, in the sequence of the model bench's transistor read.
 
 `timescale 1ns / 1ps
 
@@ -12,12 +12,18 @@ module read_bench;
     logic [15:0] din = 16'd0;
     wire  [15:0] dout;
 
-    realtime clock_edge;
-    realtime last_change;
-    real     read_1_ns;
-    real     read_0_ns;
-    real     energy_before;
-    real     write_energy_pj;
+    int          row_a;
+    int          row_b;
+    logic [15:0] word_a;
+    logic [15:0] word_b;
+    realtime     clock_edge;
+    realtime     last_change;
+    real         read_a_ns;
+    real         read_b_ns;
+    real         split_a_mv;
+    real         split_b_mv;
+    real         energy_before;
+    real         write_energy_pj;
 
     sram16x16 dut (
         .clk   (clk),
@@ -46,7 +52,8 @@ module read_bench;
         clock_edge = $realtime;
     endtask
 
-    task automatic timed_read(input logic [3:0] row, input logic [15:0] expected, output real access_ns);
+    task automatic timed_read(input logic [3:0] row, input logic [15:0] expected, output real access_ns,
+                              output real split);
         last_change = -1.0;
         cycle(1'b1, 1'b1, 1'b0, row, 16'h0000);
         #9;
@@ -55,31 +62,38 @@ module read_bench;
         if (last_change < clock_edge)
             $fatal(1, "read_bench: dout did not move in the read of row %0d", row);
         access_ns = last_change - clock_edge;
+        split = dut.array.sense_split_mv;
         #1;
     endtask
 
     initial begin
-        // reset, then the two rows
+        if (!$value$plusargs("row_a=%d", row_a) || !$value$plusargs("row_b=%d", row_b)
+                || !$value$plusargs("word_a=%h", word_a) || !$value$plusargs("word_b=%h", word_b))
+            $fatal(1, "read_bench: +row_a, +row_b, +word_a and +word_b are required");
+        if (row_a == row_b || row_a < 0 || row_a > 15 || row_b < 0 || row_b > 15)
+            $fatal(1, "read_bench: rows %0d and %0d", row_a, row_b);
+        if (word_a === word_b || $isunknown(word_a) || $isunknown(word_b))
+            $fatal(1, "read_bench: the second read must change dout (%h, %h)", word_a, word_b);
+
+        // reset, the two writes, then the two reads
         clk = 1'b1;
         cycle(1'b0, 1'b0, 1'b0, 4'd0, 16'h0000);
         energy_before = dut.array.energy_pj;
-        cycle(1'b1, 1'b1, 1'b1, 4'd5, 16'hffff);
-        cycle(1'b1, 1'b1, 1'b1, 4'd10, 16'h0000);
+        cycle(1'b1, 1'b1, 1'b1, row_a[3:0], word_a);
+        cycle(1'b1, 1'b1, 1'b1, row_b[3:0], word_b);
         #9;
         write_energy_pj = (dut.array.energy_pj - energy_before) / 2.0;
         #1;
-        cycle(1'b1, 1'b1, 1'b0, 4'd10, 16'h0000);
-        #9;
-        if (dout !== 16'h0000) $fatal(1, "read_bench: first read of row 10 gave %h", dout);
-        #1;
 
         energy_before = dut.array.energy_pj;
-        timed_read(4'd5, 16'hffff, read_1_ns);
-        timed_read(4'd10, 16'h0000, read_0_ns);
+        timed_read(row_a[3:0], word_a, read_a_ns, split_a_mv);
+        timed_read(row_b[3:0], word_b, read_b_ns, split_b_mv);
 
-        $display("read_1_ns = %.4f", read_1_ns);
-        $display("read_0_ns = %.4f", read_0_ns);
-        $display("read_ns = %.4f", read_1_ns > read_0_ns ? read_1_ns : read_0_ns);
+        $display("read_a_ns = %.4f", read_a_ns);
+        $display("read_b_ns = %.4f", read_b_ns);
+        $display("read_ns = %.4f", read_a_ns > read_b_ns ? read_a_ns : read_b_ns);
+        $display("split_a_mv = %.3f", split_a_mv);
+        $display("split_b_mv = %.3f", split_b_mv);
         $display("read_energy_pj = %.4f", (dut.array.energy_pj - energy_before) / 2.0);
         $display("write_energy_pj = %.4f", write_energy_pj);
         $finish;

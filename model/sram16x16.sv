@@ -70,8 +70,9 @@ module sram16x16_array (
     real c_bl_ff;
     real i_read_ua;
     real offset_mv;
-    real sense_rise_ns;
-    real sense_fall_ns;
+    real sense_tau_ns;
+    real sense_rise_t0_ns;
+    real sense_fall_t0_ns;
     real flip_ns;
     real logic_read_pj;
     real column_read_pj;
@@ -83,6 +84,7 @@ module sram16x16_array (
     real         bl_v [16];
     real         blb_v [16];
     real         split_mv [16];
+    real         sense_split_mv = 0.0;
     real         energy_pj = 0.0;
     int          reads = 0;
     int          writes = 0;
@@ -155,7 +157,7 @@ module sram16x16_array (
         end
     endtask
 
-    // bit lines fall at I_read / C_bl from the word line's rise until it closes
+    // Bit-line drop from the word line's rise: dV = I_read / C_bl * t, at most vdd.
     function automatic real bit_line_drop(realtime from, realtime to);
         real drop;
         drop = (i_read_ua * 1.0e-6) / (c_bl_ff * 1.0e-15) * ((to - from) * 1.0e-9);
@@ -164,10 +166,22 @@ module sram16x16_array (
         return drop;
     endfunction
 
-    // The split is taken at sae, or where the word line closed if that came first. A word line
-    // not yet open at sae gives no split, and the offset alone decides.
+    // StrongARM regeneration from the input v_in = split - offset to the full swing:
+    // t_sense = t0 + tau * ln(vdd / |v_in|), with t0 for the direction that dout takes.
+    // An input under 1 uV is taken as 1 uV, so a balanced input gives a long but finite delay.
+    function automatic real sense_delay(real input_mv, logic rising);
+        real magnitude;
+        magnitude = input_mv < 0.0 ? -input_mv : input_mv;
+        if (magnitude < 1.0e-3) magnitude = 1.0e-3;
+        return (rising ? sense_rise_t0_ns : sense_fall_t0_ns) + sense_tau_ns * $ln(1.0e3 * vdd_v / magnitude);
+    endfunction
+
+    // The split grows from the word line's rise until sae, or until the word line closes if
+    // that comes first. A word line not yet open at sae gives no split, and the offset alone
+    // decides.
     task automatic sense();
         logic [15:0] word;
+        real input_mv [16];
         real drop;
         realtime split_end;
         #(sae_ns);
@@ -176,18 +190,20 @@ module sram16x16_array (
             split_end = start + wl_off_read_ns;
             if (sae_rise < split_end) split_end = sae_rise;
             drop = wl_rise >= start ? bit_line_drop(wl_rise, split_end) : 0.0;
+            sense_split_mv = 1.0e3 * drop;
             for (int c = 0; c < 16; c++) begin
                 bl_v[c] = cells[row][c] ? vdd_v : vdd_v - drop;
                 blb_v[c] = cells[row][c] ? vdd_v - drop : vdd_v;
                 split_mv[c] = 1.0e3 * (bl_v[c] - blb_v[c]);
+                input_mv[c] = split_mv[c] - offset_mv;
                 if (cells[row][c] === 1'bx) word[c] = 1'bx;
-                else word[c] = split_mv[c] - offset_mv > 0.0;
+                else word[c] = input_mv[c] > 0.0;
             end
             for (int c = 0; c < 16; c++) begin
                 if (word[c] !== dout[c]) begin
-                    if (word[c] === 1'b1) dout[c] <= #(sense_rise_ns) 1'b1;
-                    else if (word[c] === 1'b0) dout[c] <= #(sense_fall_ns) 1'b0;
-                    else dout[c] <= #(sense_fall_ns) 1'bx;
+                    if (word[c] === 1'b1) dout[c] <= #(sense_delay(input_mv[c], 1'b1)) 1'b1;
+                    else if (word[c] === 1'b0) dout[c] <= #(sense_delay(input_mv[c], 1'b0)) 1'b0;
+                    else dout[c] <= #(sense_delay(input_mv[c], 1'b0)) 1'bx;
                 end
             end
         end
@@ -274,7 +290,7 @@ module sram16x16_array (
 
         required = '{"vdd_v", "gate_ns", "clk_to_q_ns", "wl_en_ns", "decoder_ns", "sae_ns",
                      "wl_off_read_ns", "wl_off_write_ns", "c_bl_ff", "i_read_ua", "offset_mv",
-                     "sense_rise_ns", "sense_fall_ns", "flip_ns", "logic_read_pj",
+                     "sense_tau_ns", "sense_rise_t0_ns", "sense_fall_t0_ns", "flip_ns", "logic_read_pj",
                      "column_read_pj", "logic_write_pj", "column_write_pj"};
         foreach (names[k]) begin
             count = 0;
@@ -298,8 +314,9 @@ module sram16x16_array (
         c_bl_ff = values[find("c_bl_ff")];
         i_read_ua = values[find("i_read_ua")];
         offset_mv = values[find("offset_mv")];
-        sense_rise_ns = values[find("sense_rise_ns")];
-        sense_fall_ns = values[find("sense_fall_ns")];
+        sense_tau_ns = values[find("sense_tau_ns")];
+        sense_rise_t0_ns = values[find("sense_rise_t0_ns")];
+        sense_fall_t0_ns = values[find("sense_fall_t0_ns")];
         flip_ns = values[find("flip_ns")];
         logic_read_pj = values[find("logic_read_pj")];
         column_read_pj = values[find("column_read_pj")];

@@ -19,16 +19,16 @@ proc logic::param {params name} {
     return [dict get $params $name]
 }
 
-# Read time as the model adds it up: clock gate, timing generator to sae, then the slower
-# of the two sense edges
+# Read time from the model's equations: clock gate, timing generator to sae, then the slower
+# of the two sense edges for the split that I_read / C_bl builds up
 proc logic::read_ns {params} {
-    foreach name {gate_ns sae_ns sense_rise_ns sense_fall_ns} {
-        set $name [param $params $name]
-        if {[set $name] <= 0} {
-            error "parameter $name is not positive ([set $name])"
+    foreach name {gate_ns sae_ns sense_tau_ns sense_rise_t0_ns sense_fall_t0_ns} {
+        set value [param $params $name]
+        if {$value <= 0} {
+            error "parameter $name is not positive ($value)"
         }
     }
-    return [expr {$gate_ns + $sae_ns + max($sense_rise_ns, $sense_fall_ns)}]
+    return [model::equation_read_ns $params]
 }
 
 # dout is sampled a margin after the read time, and checked again just before the next edge

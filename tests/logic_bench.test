@@ -22,7 +22,7 @@ proc bench {args} {
 test logic-params-read {every line of the typical set} -body {
     set p [params logic_tt.params]
     list [dict size $p] [dict get $p sae_ns] [dict get $p offset_mv]
-} -result {18 1.4 -0.5}
+} -result {19 1.4 -0.5}
 
 test logic-params-missing {a missing file fails} -body {
     params logic_nofile.params
@@ -41,23 +41,26 @@ test logic-params-empty {a file with no parameter fails} -body {
 } -returnCodes error -match glob -result {*has no vdd_v}
 
 # read and sample times
+# The split is 40 uA / 50 fF over the 0.6 ns from the word line (0.5 + 0.3 ns) to sae (1.4 ns),
+# 480 mV; with the -0.5 mV offset the rising edge takes 0.25 + 0.1 ln(1800 / 480.5) = 0.382 ns
+# and the falling edge 0.2 + 0.1 ln(1800 / 479.5) = 0.332 ns.
 test logic-read-known {gate, sae and the slower sense edge} -body {
     format %.3f [logic::read_ns [params logic_tt.params]]
-} -result 1.900
+} -result 1.932
 
 test logic-read-fall-slower {the falling edge counts when it is the slower} -body {
     set p [params logic_tt.params]
-    dict set p sense_rise_ns 0.3
-    dict set p sense_fall_ns 0.5
-    format %.3f [logic::read_ns $p]
-} -result 2.050
+    dict set p sense_rise_t0_ns 0.2
+    dict set p sense_fall_t0_ns 0.4
+    format %.4f [logic::read_ns $p]
+} -result 2.0823
 
 test logic-read-rise-slower {the rising edge counts when it is the slower} -body {
     set p [params logic_tt.params]
-    dict set p sense_rise_ns 0.5
-    dict set p sense_fall_ns 0.3
-    format %.3f [logic::read_ns $p]
-} -result 2.050
+    dict set p sense_rise_t0_ns 0.4
+    dict set p sense_fall_t0_ns 0.2
+    format %.4f [logic::read_ns $p]
+} -result 2.0821
 
 test logic-read-missing {a read parameter missing fails} -body {
     logic::read_ns [dict remove [params logic_tt.params] sae_ns]
@@ -71,13 +74,13 @@ test logic-read-negative {a negative delay fails} -body {
 
 test logic-sample-known {sample 0.5 ns after the read time} -body {
     format %.3f [logic::sample_ns [params logic_tt.params]]
-} -result 2.400
+} -result 2.432
 
 test logic-sample-late {a read time that leaves no sample in the cycle fails} -body {
     set p [params logic_tt.params]
     dict set p sae_ns 9.0
     logic::sample_ns $p
-} -returnCodes error -match glob -result {read time 9.500 ns leaves no sample*}
+} -returnCodes error -match glob -result {read time 9.481 ns leaves no sample*}
 
 # figure lines
 test logic-figure-read {the count of its own line} -body {

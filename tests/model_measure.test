@@ -158,7 +158,7 @@ test parameters-1 {the file reads back as written} -body {
 
 test parameters-2 {a value with a unit fails} -body {
     model::read_parameters [file join $cases model_garbled.params]
-} -returnCodes error -match glob -result {*is not a number: '0.6ns'}
+} -returnCodes error -match glob -result {*is not a number: '0.4ns'}
 
 test parameters-3 {a missing parameter fails} -body {
     model::read_parameters [file join $cases model_missing.params]
@@ -203,12 +203,50 @@ test replay-2 {the replayed points follow the waveform within the tolerance} -bo
     expr {$worst < 1e-9}
 } -result 1
 
-# Interface logic: clk_g 0.1 ns after clk, except 0.15 ns at one edge; register outputs 0.3 ns
-# after clk, except din_q15 at 0.4 ns; 1 mA before 30 ns and 2 mA after.
-proc ctrl_table {slow_gate} {
+# window points
+
+# value of PWL points at time t
+proc pwl_at {points t} {
+    set times {}
+    set values {}
+    foreach {a b} $points {
+        lappend times $a
+        lappend values $b
+    }
+    model::value_at [dict create time $times v $values] v $t
+}
+
+
+test window-1 {a window keeps its ends and moves to its offset} -body {
+    set table [table_of 10 {v(a) {2 0 3 1.8 6 1.8 7 0}}]
+    set points [model::window_points $table v(a) 1e-9 5e-9 10e-9 0.01]
+    list [format %.3g [lindex $points 0]] [format %.3g [lindex $points 1]] \
+        [format %.3g [lindex $points end-1]] [format %.3g [lindex $points end]]
+} -result {1e-08 0 1.4e-08 1.8}
+
+test window-2 {copies follow each other with rising times} -body {
+    set table [table_of 10 {v(a) {2 0 3 1.8}}]
+    set points [model::repeat_points $table {v(a) 1e-9 5e-9 v(a) 1e-9 5e-9} 0.01]
+    set rising 1
+    set previous -1
+    foreach {t v} $points {
+        if {$t <= $previous} { set rising 0 }
+        set previous $t
+    }
+    list $rising [format %.3g [lindex $points end-1]] [format %.3f [pwl_at $points 5.5e-9]]
+} -result {1 8e-09 0.900}
+
+test window-3 {a window past the end of the samples fails} -body {
+    model::window_points [table_of 10 {v(a) {0 0}}] v(a) 5e-9 12e-9 0 0.01
+} -returnCodes error -match glob -result {v(a) is not sampled up to*}
+
+# Logic run: clock edges at 5, 15, 25 and 35 ns; clk_g 0.1 ns after clk, except 0.15 ns at
+# edge $slow_gate; register outputs 0.3 ns after clk, except one 0.4 ns at edge $slow_q; 1 mA
+# before 20 ns and 2 mA after. A read of row 5 at edge 1 and a write of row 10 at edge 2.
+proc ctrl_table {slow_gate slow_q} {
     set clock {}
     set gate {}
-    foreach k {0 1 2 3 4} {
+    foreach k {0 1 2 3} {
         set edge [expr {5 + 10 * $k}]
         lappend clock $edge [expr {$edge + 5}]
         set delay [expr {$k == $slow_gate ? 0.15 : 0.1}]
@@ -216,119 +254,223 @@ proc ctrl_table {slow_gate} {
             lappend gate [expr {$edge + $delay}] [expr {$edge + 5 + $delay}]
         }
     }
-    table_of 55 [dict create \
+    set late(1) [expr {$slow_q == 1 ? 15.4 : 15.3}]
+    set late(2) [expr {$slow_q == 2 ? 25.4 : 25.3}]
+    table_of 40 [dict create \
         v(clk) [edges 0 {*}$clock] \
         v(clk_g) [edges 0 {*}$gate] \
-        v(addr_q0) [edges 0 15.3 25.3 35.3 45.3] \
-        v(addr_q1) [edges 0 25.3 35.3 45.3] \
-        v(addr_q2) [edges 0 15.3 25.3 35.3 45.3] \
-        v(addr_q3) [edges 0 25.3 35.3 45.3] \
-        v(we_q) [edges 0 35.3] \
-        v(din_q0) [edges 0 45.3] \
-        v(din_q15) [edges 0 45.4] \
-        i(vlogic) {0 -1e-3 29.995 -1e-3 30.005 -2e-3}]
+        v(addr_q0) [edges 0 $late(1) 25.3] \
+        v(addr_q1) [edges 0 25.3] \
+        v(addr_q2) [edges 0 15.3 25.3] \
+        v(addr_q3) [edges 0 25.3] \
+        v(we_q) [edges 0 25.3] \
+        v(din_q0) [edges 0 25.3] \
+        v(din_q15) [edges 0 $late(2)] \
+        i(vlogic) {0 -1e-3 19.995 -1e-3 20.005 -2e-3}]
 }
 
-test ctrl-1 {gate and clk-to-q delays and energy, slow gate at the first edge} -body {
-    rounded [model::ctrl_parameters [ctrl_table 1] 1.8] 2
-} -result {gate_ns 0.15 clk_to_q_ns 0.40 ctrl_read_pj 18.00 ctrl_write_pj 36.00}
+# read window 14 to 24 ns: 6 ns at 1 mA and 4 at 2 mA, 25.2 pJ at 1.8 V; write window 36 pJ
+test ctrl-1 {gate and clk-to-q delays and energy, slow gate and output at the first access} -body {
+    rounded [model::ctrl_parameters [ctrl_table 1 1] 1.8] 2
+} -result {gate_ns 0.15 clk_to_q_ns 0.40 ctrl_read_pj 25.20 ctrl_write_pj 36.00}
 
-test ctrl-2 {the slow gate at the last edge gives the same worst} -body {
-    format %.4f [dict get [model::ctrl_parameters [ctrl_table 4] 1.8] gate_ns]
-} -result 0.1500
+test ctrl-2 {the slow gate and output at the second access give the same worst} -body {
+    rounded [model::ctrl_parameters [ctrl_table 2 2] 1.8] 2
+} -result {gate_ns 0.15 clk_to_q_ns 0.40 ctrl_read_pj 25.20 ctrl_write_pj 36.00}
 
 test ctrl-3 {a register output that never moves fails} -body {
-    set table [ctrl_table 1]
+    set table [ctrl_table 1 1]
     dict set table v(we_q) [lrepeat [llength [dict get $table time]] 0.0]
     model::ctrl_parameters $table 1.8
 } -returnCodes error -match glob -result {v(we_q) does not rise*}
 
-# Timing generator: clk_g at 5.1 + 10k ns, wl_en 0.7 ns later, the word line 0.2 ns after that
-# and closed 1.3 ns (read) or 1.8 ns (write) after clk_g, sae 1.2 ns after clk_g in reads.
-# One read is slower to sae and quicker to close.
-proc timing_table {slow_read} {
+# Timing generator: clk_g at 5.1 + 10k ns, wl_en 0.7 ns later (0.75 at edge $slow), the word
+# line 0.2 ns after that, closed 1.3 ns (read of row 5) or 1.8 ns (write of row 10) after clk_g,
+# sae 1.2 ns after clk_g in the read.
+proc timing_table {slow} {
     set gate {}
     set enable {}
-    set sae {}
     set rows {5 {} 10 {}}
-    foreach k {1 2 3 4} row {5 10 5 10} {
+    foreach k {1 2} row {5 10} {
         set start [expr {5.1 + 10 * $k}]
         lappend gate $start [expr {$start + 5}]
-        set close [expr {$start + ($k > 2 ? 1.8 : ($k == $slow_read ? 1.28 : 1.3))}]
-        lappend enable [expr {$start + 0.7}] $close
-        dict lappend rows $row [expr {$start + 0.9}] $close
-        if {$k <= 2} {
-            lappend sae [expr {$start + ($k == $slow_read ? 1.25 : 1.2)}] [expr {$start + 2.5}]
-        }
+        set open [expr {$start + ($k == $slow ? 0.75 : 0.7)}]
+        set close [expr {$start + ($k == 1 ? 1.3 : 1.8)}]
+        lappend enable $open $close
+        dict lappend rows $row [expr {$open + 0.2}] $close
     }
-    table_of 55 [dict create \
+    table_of 40 [dict create \
         v(clk_g) [edges 0 {*}$gate] \
         v(wl_en) [edges 0 {*}$enable] \
         v(wl5) [edges 0 {*}[dict get $rows 5]] \
         v(wl10) [edges 0 {*}[dict get $rows 10]] \
-        v(sae) [edges 0 {*}$sae] \
-        i(vtiming) {0 -1e-3 29.995 -1e-3 30.005 -2e-3}]
+        v(sae) [edges 0 16.3 17.6] \
+        i(vtiming) {0 -1e-3 19.995 -1e-3 20.005 -2e-3}]
 }
 
-test timing-1 {taps, decoder and word-line close, slow read first} -body {
+test timing-1 {taps, decoder and word-line close, slow word-line enable in the read} -body {
     rounded [model::timing_parameters [timing_table 1] 1.8] 2
-} -result {wl_en_ns 0.70 decoder_ns 0.20 sae_ns 1.25 wl_off_read_ns 1.28 wl_off_write_ns 1.80 timing_read_pj 18.00 timing_write_pj 36.00}
+} -result {wl_en_ns 0.75 decoder_ns 0.20 sae_ns 1.20 wl_off_read_ns 1.30 wl_off_write_ns 1.80 timing_read_pj 25.20 timing_write_pj 36.00}
 
-test timing-2 {slow read second gives the same worst} -body {
+test timing-2 {the slow enable in the write gives the same worst} -body {
     set values [model::timing_parameters [timing_table 2] 1.8]
-    list [format %.3f [dict get $values sae_ns]] [format %.3f [dict get $values wl_off_read_ns]]
-} -result {1.250 1.280}
+    list [format %.3f [dict get $values wl_en_ns]] [format %.3f [dict get $values decoder_ns]]
+} -result {0.750 0.200}
 
-# Column, replayed from 10 ns: edges at 5, 15, 25 and 35 ns. Row 5 opens at 6.0 ns and blb falls
-# 0.4 V by sae at 6.3 ns; row 10 opens at 16.0 ns and bl falls 0.3 V by sae at 16.3 ns. dout
-# rises at 6.8 and falls at 16.9 ns. The written nodes pass 90% 0.25 and 0.35 ns after their word
-# lines open at 26.0 and 36.0 ns.
+test timing-3 {a word line that never closes fails} -body {
+    set table [timing_table 1]
+    dict set table v(wl10) [lrepeat [llength [dict get $table time]] 0.0]
+    model::timing_parameters $table 1.8
+} -returnCodes error -match glob -result {v(wl10) does not rise*}
+
+# Replay: the logic run's read window is 13 to 23 ns and its write window 23 to 33 ns. Row 5's
+# word line is high from 16 to 17 ns and row 10's from 26 to 27.5 ns; din_q0 rises at 25.3 ns.
+
+test replay-3 {the column's word lines follow the rows of its four cycles, din rises in the fourth} -body {
+    set table [table_of 35 [dict create \
+        v(pre_n) [edges 0 15.4 17.3 25.4 27.3] v(wen) [edges 0 25.6 27.1] v(sae) [edges 0 16.3 17.1] \
+        v(wl5) [edges 0 16 17] v(wl10) [edges 0 26 27.5] v(din_q0) [edges 0 25.3]]]
+    set sources [model::column_replay $table 0.002]
+    set wl5 [lindex [dict get $sources Vwl5] 1]
+    set wl10 [lindex [dict get $sources Vwl10] 1]
+    set din [lindex [dict get $sources Vdin] 1]
+    set high {}
+    foreach t {3.5 13.5 23.5 33.5 24.2 34.2} {
+        lappend high [expr {[pwl_at $wl5 ${t}e-9] > 0.9}] [expr {[pwl_at $wl10 ${t}e-9] > 0.9}]
+    }
+    list [lsort [dict keys $sources]] $high [format %.2f [pwl_at $din 31e-9]] [format %.2f [pwl_at $din 33e-9]]
+} -result {{Vdin Vpre Vsae Vwen Vwl10 Vwl5} {1 0 0 1 1 0 0 1 1 0 0 1} 0.00 1.80}
+
+# Column, replayed with its edges at 2, 12, 22 and 32 ns. Row 5 opens at 3.0 ns and blb falls
+# 0.4 V by sae at 3.3 ns; row 10 opens at 13.0 ns and bl falls 0.3 V by sae at 13.3 ns. The
+# written nodes pass 90% 0.25 and 0.35 ns after their word lines open at 23.0 and 33.0 ns.
 proc column_table {} {
-    table_of 45 [dict create \
-        v(wl5) [edges 0 6.0 6.6 26.0 27.0] \
-        v(wl10) [edges 0 16.0 16.6 36.0 37.0] \
-        v(sae) [edges 0 6.3 7.3 16.3 17.3] \
-        v(bl) {0 1.8 16.0 1.8 16.3 1.5 16.6 1.2 17.5 1.8} \
-        v(blb) {0 1.8 6.0 1.8 6.3 1.4 6.6 1.0 7.5 1.8} \
-        v(dout) [edges 0 6.8 16.9] \
-        v(xcol.xcell5_qb) {0 0 26.0 0 26.25 1.62 26.5 1.8} \
-        v(xcol.xcell10_q) {0 0 36.0 0 36.35 1.62 36.6 1.8} \
-        i(vcolumn) {0 -1e-3 45 -1e-3}]
+    table_of 42 [dict create \
+        v(wl5) [edges 0 3.0 3.6 23.0 24.0] \
+        v(wl10) [edges 0 13.0 13.6 33.0 34.0] \
+        v(sae) [edges 0 3.3 4.3 13.3 14.3] \
+        v(bl) {0 1.8 13.0 1.8 13.3 1.5 13.6 1.2 14.5 1.8} \
+        v(blb) {0 1.8 3.0 1.8 3.3 1.4 3.6 1.0 4.5 1.8} \
+        v(xcol.xcell5_qb) {0 0 23.0 0 23.25 1.62 23.5 1.8} \
+        v(xcol.xcell10_q) {0 0 33.0 0 33.35 1.62 33.6 1.8} \
+        i(vcolumn) {0 -1e-3 42 -1e-3}]
 }
 
-test column-1 {sense delays, read current, split, flip time and energy} -body {
-    rounded [model::column_parameters [column_table] 1.8 60 10e-9] 3
-} -result {i_read_ua 60.000 split_mv 300.000 sense_rise_ns 0.500 sense_fall_ns 0.600 flip_ns 0.350 column_read_pj 18.000 column_write_pj 18.000}
+test column-1 {read current, split, flip time and energy} -body {
+    rounded [model::column_parameters [column_table] 1.8 60 $model::column_shift] 3
+} -result {i_read_ua 60.000 split_mv 300.000 flip_ns 0.350 column_read_pj 18.000 column_write_pj 18.000}
 
 test column-2 {read current scales with C_bl} -body {
-    format %.3f [dict get [model::column_parameters [column_table] 1.8 30 10e-9] i_read_ua]
+    format %.3f [dict get [model::column_parameters [column_table] 1.8 30 $model::column_shift] i_read_ua]
 } -result 30.000
 
-test bitline-1 {C_bl from the charge of the fall} -body {
-    set table [table_of 9 {v(bl) {0 1.8 1 1.8 3 0 5 0 7 1.8} i(vbl) {0 0 1 0 1.01 -53.1e-6 2.99 -53.1e-6 3 0}}]
-    format %.1f [dict get [model::bitline_parameters $table] c_bl_ff]
-} -result 58.7
+test bitline-1 {C_bl from the charge of the fall, for the column and the bare load} -body {
+    set table [table_of 9 {v(bl) {0 1.8 1 1.8 3 0 5 0 7 1.8} i(vbl) {0 0 1 0 1.01 -53.1e-6 2.99 -53.1e-6 3 0}
+        i(vbare) {0 0 1 0 1.01 -13.5e-6 2.99 -13.5e-6 3 0}}]
+    rounded [model::bitline_parameters $table] 1
+} -result {c_bl_ff 58.7 c_bare_ff 14.9}
 
-# Transistor read: clk edges at 15 and 25 ns, dout rises 1.8 ns after the first and falls
-# 2.0 ns after the second, or the other way round.
-proc read_table {rise fall} {
-    table_of 35 [dict create \
-        v(clk) [edges 0 5 10 15 20 25 30] \
-        v(dout) [edges 0 [expr {15 + $rise}] [expr {25 + $fall}]]]
+# Sense run: cases of 5 ns with sae rising 1 ns into each. The delays follow
+# 0.4 (rise) or 0.45 (fall) + 0.05 ln(1.8 / split) exactly, for splits of 0.15 and 0.6 V.
+proc sense_table {tau splits {stuck -1}} {
+    set sae {}
+    set dout {}
+    set bl {0 1.8}
+    set blb {0 1.8}
+    set k 0
+    foreach split $splits {
+        foreach direction {rise fall} t0 {0.4 0.45} {
+            set edge [expr {5 * $k + 1}]
+            lappend sae $edge [expr {$edge + 2}]
+            if {$k != $stuck} {
+                lappend dout [expr {$edge + $t0 + $tau * log(1.8 / $split)}]
+            }
+            set low [expr {1.8 - $split}]
+            set line [expr {$direction eq "rise" ? "blb" : "bl"}]
+            lappend $line [expr {$edge - 0.5}] 1.8 [expr {$edge - 0.3}] $low [expr {$edge + 1.5}] $low [expr {$edge + 2.5}] 1.8
+            incr k
+        }
+    }
+    table_of [expr {5 * $k}] [dict create v(sae) [edges 0 {*}$sae] v(dout) [edges 0 {*}$dout] v(bl) $bl v(blb) $blb]
 }
 
-test read-1 {read access is the worse of reading 1 and 0} -body {
-    rounded [model::read_access [read_table 1.8 2.0] 1.8]
-} -result {read_1_ns 1.8000 read_0_ns 2.0000 read_ns 2.0000}
+test sense-1 {tau and the two t0 from two splits in each direction} -body {
+    set values [model::sense_parameters [sense_table 0.05 {0.15 0.6}] 1.8 {rise fall rise fall} 5e-9]
+    list {*}[rounded [dict remove $values sense_splits_mv] 4] [lmap split [dict get $values sense_splits_mv] {format %.1f $split}]
+} -result {sense_tau_ns 0.0500 sense_rise_t0_ns 0.4000 sense_fall_t0_ns 0.4500 {150.0 150.0 600.0 600.0}}
 
-test read-2 {the other order gives the same worst} -body {
-    rounded [model::read_access [read_table 2.0 1.8] 1.8]
-} -result {read_1_ns 2.0000 read_0_ns 1.8000 read_ns 2.0000}
+test sense-2 {the splits in the other order give the same fit} -body {
+    rounded [dict remove [model::sense_parameters [sense_table 0.05 {0.6 0.15}] 1.8 {rise fall rise fall} 5e-9] sense_splits_mv] 4
+} -result {sense_tau_ns 0.0500 sense_rise_t0_ns 0.4000 sense_fall_t0_ns 0.4500}
 
-test read-3 {a dout that never moves fails} -body {
-    set table [read_table 1.8 2.0]
-    dict set table v(dout) [lrepeat [llength [dict get $table time]] 1.8]
-    model::read_access $table 1.8
-} -returnCodes error -match glob -result {v(dout) does not rise*}
+test sense-3 {a delay that grows with the split fails} -body {
+    model::sense_parameters [sense_table -0.05 {0.15 0.6}] 1.8 {rise fall rise fall} 5e-9
+} -returnCodes error -match glob -result {the sense delay does not shrink*}
+
+test sense-4 {a dout that does not move fails} -body {
+    model::sense_parameters [sense_table 0.05 {0.15 0.6} 2] 1.8 {rise fall rise fall} 5e-9
+} -returnCodes error -match glob -result {*dout*}
+
+test sense-5 {one split a direction, or a garbled direction, fails} -body {
+    set table [sense_table 0.05 {0.15 0.6}]
+    list [catch {model::sense_parameters $table 1.8 {rise fall} 5e-9}] \
+        [catch {model::sense_parameters $table 1.8 {rise fall up fall} 5e-9}] \
+        [catch {model::sense_parameters [sense_table 0.05 {0.15 0.16}] 1.8 {rise fall rise fall} 5e-9}]
+} -result {1 1 1}
+
+# Independent read: clk edges at 5 + 10k ns, sae 1.3 ns after the edges at 35 and 45 ns.
+# dout holds 0x00ff before the first read of 0xff00, then reads 0x0ff0. Every dout that moves
+# takes 1.8 ns, except column 9 in the first read ($slow_a) and column 12 in the second
+# ($slow_b). Column c's split is 0.3 + 0.01 c V in the first read and 0.35 + 0.01 c V in the
+# second. 1 mA flows throughout, 18 pJ a write.
+proc read_table {slow_a slow_b {stuck -1} {wrong -1}} {
+    set signals [dict create v(clk) [edges 0 5 10 15 20 25 30 35 40 45 50] v(sae) [edges 0 36.3 37.3 46.3 47.3] \
+        i(vdd) {0 -1e-3 50 -1e-3}]
+    set before 0x00ff
+    set words {0xff00 0x0ff0}
+    for {set c 0} {$c < 16} {incr c} {
+        set level [expr {($before >> $c) & 1}]
+        set times {}
+        foreach word $words edge {35 45} slow [list $slow_a $slow_b] slow_column {9 12} {
+            set bit [expr {($word >> $c) & 1}]
+            if {$c == $wrong && $edge == 45} {
+                set bit [expr {!$bit}]
+            }
+            if {$bit != $level && $c != $stuck} {
+                lappend times [expr {$edge + ($c == $slow_column ? $slow : 1.8)}]
+                set level $bit
+            }
+        }
+        dict set signals v(dout$c) [edges [expr {($before >> $c) & 1}] {*}$times]
+        dict set signals v(bl$c) {0 1.8}
+        dict set signals v(blb$c) [list 0 1.8 36 1.8 36.3 [expr {1.5 - 0.01 * $c}] 37 1.8 \
+            46 1.8 46.3 [expr {1.45 - 0.01 * $c}] 47 1.8]
+    }
+    table_of 50 $signals
+}
+
+test independent-1 {the slowest moving dout of each read, the smallest split, the write energy} -body {
+    rounded [model::independent_read [read_table 2.1 1.9] 1.8 0x00ff {0xff00 0x0ff0}] 3
+} -result {read_a_ns 2.100 read_b_ns 1.900 read_ns 2.100 split_a_mv 300.000 split_b_mv 350.000 write_pj 18.000}
+
+test independent-2 {the slower read second gives the same worst} -body {
+    format %.3f [dict get [model::independent_read [read_table 1.9 2.1] 1.8 0x00ff {0xff00 0x0ff0}] read_ns]
+} -result 2.100
+
+test independent-3 {a dout that should move and does not fails} -body {
+    model::independent_read [read_table 1.9 2.1 4] 1.8 0x00ff {0xff00 0x0ff0}
+} -returnCodes error -match glob -result {*dout4*}
+
+test independent-4 {a wrong bit fails} -body {
+    model::independent_read [read_table 1.9 2.1 -1 7] 1.8 0x00ff {0xff00 0x0ff0}
+} -returnCodes error -match glob -result {*dout7*}
+
+test worse_error-1 {the worse of two errors, in either order} -body {
+    list [format %.3f [model::worse_error_pct {2.2 2.0} {2.0 2.0}]] [format %.3f [model::worse_error_pct {2.0 2.2} {2.0 2.0}]]
+} -result {10.000 10.000}
+
+test worse_error-2 {figures that do not pair up fail} -body {
+    model::worse_error_pct {2.2 2.0} {2.0}
+} -returnCodes error -match glob -result {*do not pair up*}
 
 cleanupTests

@@ -998,5 +998,7 @@ every crossing. The table gives the three orders with the least margin.
      - 0.140
      - 0.342
 
-The sf, 1.62 V, -40 C case is kept as the project row wordline_after_sense_sf_cold, which runs the
-timing bench at sf_hot's process and supply at -40 C in every sign-off run.
+The sf, 1.62 V, -40 C case is kept as the project row wordline_after_sense_sf_cold. It runs the
+timing deck once more, as the bench timing_cold, at sf_hot's process and supply and at -40 C in
+every sign-off run. A temperature on a row of the timing bench itself would have run that bench at
+-40 C beside every corner it runs at.

@@ -1,117 +1,122 @@
-* Macro write pulse against the flip time of a cell, with the real timing generator and decoder
-
-.include $ROOT/spice/column.sp
+* Macro write pulse against the flip time of a cell, one write cycle with both directions
 
 * supply
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* bench clock through the kit clock gate, rising at 2 and 12 ns
-Vclk clk_s 0 PULSE(0 {vdd} 2n 80p 80p 4.92n 10n)
+* clear until 0.1 ns, then a clock edge at 0.25 ns through the kit clock gate
+Vclr clr_s 0 PWL(0 {vdd} 0.1n {vdd} 0.18n 0)
+Rclr clr_s clear 1k
+Vclk clk_s 0 PWL(0 0 0.25n 0 0.33n {vdd})
 Rclk clk_s clk 500
 Vgate gate_s 0 {vdd}
 Rgate gate_s gate 1k
 Xgate clk gate vss vss vdd vdd clk_g sky130_fd_sc_hd__dlclkp_1
 
-* register outputs: write 1, then 0, into row 0
+* register outputs: a write, data 1 in column one and 0 in column zero
 Vwe we_s 0 {vdd}
-Rwe we_s we_d 1k
-Xwe clk we_d vss vss vdd vdd we_q sky130_fd_sc_hd__dfxtp_1
-Vdin din_s 0 PWL(0 {vdd} 7n {vdd} 7.08n 0)
-Rdin din_s din_d 1k
-Xdin clk din_d vss vss vdd vdd din sky130_fd_sc_hd__dfxtp_1
-Vclr clr_s 0 0
-Rclr clr_s clear 1k
+Rwe we_s we_q 1k
+Vdin_one din_one_s 0 {vdd}
+Rdin_one din_one_s din_one 1k
+Vdin_zero din_zero_s 0 0
+Rdin_zero din_zero_s din_zero 1k
 
-* data of the other fifteen columns, each from its own register in the macro
-Vdin_other din_other_s 0 PWL(0 {vdd} 7n {vdd} 7.08n 0)
-Rdin_other din_other_s din_other 1k
-
-* timing and decode
+* timing and decode, row 0
 Xtiming clk_g we_q clear pre_n wl_en sae wen vdd vss timing_gen
 Xdecoder vss vss vss vss wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd vss row_decoder
 
-* column under test
-Xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen din sae dout bl blb
-+ vdd vss column
-Cdout dout vss 12f
+* written columns, drawn: column one writes 1 over 0 in its cell 0, column zero writes 0 over 1
+Xone wl0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ pre_n wen din_one sae dout_one bl_one blb_one vdd vss column
+Xzero wl0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ pre_n wen din_zero sae dout_zero bl_zero blb_zero vdd vss column
+Cdout_one dout_one vss 12f
+Cdout_zero dout_zero vss 12f
 
-* the other fifteen columns on the control lines and on word line 0
-* Each has its periphery, its row-0 cell, which starts at 0, and 30 fF for the rest of its bit line.
-* Its data comes from its own source, as each column has its own din register in the macro.
-.subckt other_column pre_n wen din sae wl vdd vss
-Xpre bl blb pre_n vdd precharge
-Xwd bl blb din wen vdd vss write_driver
-Xsa bl blb sae dout vdd vss sense_amp
-Xcell bl blb wl vdd vss bitcell
-Cbl bl vss 30f
-Cblb blb vss 30f
-.ic v(xcell.q)=0 v(xcell.qb)={vdd}
-.ends other_column
+* the other fourteen columns and the drawn wiring of all sixteen, lumped
+* Input loads of the schematic blocks at tt (charge of a full swing): a cell's word line
+* 1.11 fF, precharge 2.64 fF, write driver 3.27 fF, sense amplifier 8.26 fF. Wiring a column
+* from the extraction: word line 1.6 fF, pre_n 0.76 fF, wen 0.58 fF, sae 9.5 fF.
+Cwl0 wl0 vss {14 * (1.11f + 1.6f)}
+Cpre pre_n vss {14 * (2.64f + 0.76f)}
+Cwen wen vss {14 * (3.27f + 0.58f)}
+Csae sae vss {14 * (8.26f + 9.5f)}
+Cwl1 wl1 vss 43.4f
+Cwl2 wl2 vss 43.4f
+Cwl3 wl3 vss 43.4f
+Cwl4 wl4 vss 43.4f
+Cwl5 wl5 vss 43.4f
+Cwl6 wl6 vss 43.4f
+Cwl7 wl7 vss 43.4f
+Cwl8 wl8 vss 43.4f
+Cwl9 wl9 vss 43.4f
+Cwl10 wl10 vss 43.4f
+Cwl11 wl11 vss 43.4f
+Cwl12 wl12 vss 43.4f
+Cwl13 wl13 vss 43.4f
+Cwl14 wl14 vss 43.4f
+Cwl15 wl15 vss 43.4f
 
-Xother1 pre_n wen din_other sae wl0 vdd vss other_column
-Xother2 pre_n wen din_other sae wl0 vdd vss other_column
-Xother3 pre_n wen din_other sae wl0 vdd vss other_column
-Xother4 pre_n wen din_other sae wl0 vdd vss other_column
-Xother5 pre_n wen din_other sae wl0 vdd vss other_column
-Xother6 pre_n wen din_other sae wl0 vdd vss other_column
-Xother7 pre_n wen din_other sae wl0 vdd vss other_column
-Xother8 pre_n wen din_other sae wl0 vdd vss other_column
-Xother9 pre_n wen din_other sae wl0 vdd vss other_column
-Xother10 pre_n wen din_other sae wl0 vdd vss other_column
-Xother11 pre_n wen din_other sae wl0 vdd vss other_column
-Xother12 pre_n wen din_other sae wl0 vdd vss other_column
-Xother13 pre_n wen din_other sae wl0 vdd vss other_column
-Xother14 pre_n wen din_other sae wl0 vdd vss other_column
-Xother15 pre_n wen din_other sae wl0 vdd vss other_column
-
-* control-line and word-line wire, as in the top level
-Cwpre pre_n vss 12f
-Cwwen wen vss 12f
-Cwsae sae vss 12f
-Cwwl0 wl0 vss 8f
-
-* starting state: cell 0 of the column under test holds 0, its others alternate
-.ic v(bl)={vdd} v(blb)={vdd}
-.ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd}
-.ic v(xcol.xcell1.q)={vdd} v(xcol.xcell1.qb)=0 v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd}
-.ic v(xcol.xcell3.q)={vdd} v(xcol.xcell3.qb)=0 v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdd}
-.ic v(xcol.xcell5.q)={vdd} v(xcol.xcell5.qb)=0 v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdd}
-.ic v(xcol.xcell7.q)={vdd} v(xcol.xcell7.qb)=0 v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdd}
-.ic v(xcol.xcell9.q)={vdd} v(xcol.xcell9.qb)=0 v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdd}
-.ic v(xcol.xcell11.q)={vdd} v(xcol.xcell11.qb)=0 v(xcol.xcell12.q)=0 v(xcol.xcell12.qb)={vdd}
-.ic v(xcol.xcell13.q)={vdd} v(xcol.xcell13.qb)=0 v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd}
-.ic v(xcol.xcell15.q)={vdd} v(xcol.xcell15.qb)=0
+* cell one holds 0 and is written 1, cell zero holds 1 and is written 0
+.ic v(bl_one)={vdd} v(blb_one)={vdd} v(bl_zero)={vdd} v(blb_zero)={vdd}
+.ic v(xone.xcell0.q)=0 v(xone.xcell0.qb)={vdd} v(xzero.xcell0.q)={vdd} v(xzero.xcell0.qb)=0
+* the other cells alternate
+.ic v(xone.xcell1.q)={vdd} v(xone.xcell1.qb)=0 v(xone.xcell2.q)=0 v(xone.xcell2.qb)={vdd} v(xone.xcell3.q)={vdd} v(xone.xcell3.qb)=0
+.ic v(xone.xcell4.q)=0 v(xone.xcell4.qb)={vdd} v(xone.xcell5.q)={vdd} v(xone.xcell5.qb)=0 v(xone.xcell6.q)=0 v(xone.xcell6.qb)={vdd}
+.ic v(xone.xcell7.q)={vdd} v(xone.xcell7.qb)=0 v(xone.xcell8.q)=0 v(xone.xcell8.qb)={vdd} v(xone.xcell9.q)={vdd} v(xone.xcell9.qb)=0
+.ic v(xone.xcell10.q)=0 v(xone.xcell10.qb)={vdd} v(xone.xcell11.q)={vdd} v(xone.xcell11.qb)=0 v(xone.xcell12.q)=0 v(xone.xcell12.qb)={vdd}
+.ic v(xone.xcell13.q)={vdd} v(xone.xcell13.qb)=0 v(xone.xcell14.q)=0 v(xone.xcell14.qb)={vdd} v(xone.xcell15.q)={vdd} v(xone.xcell15.qb)=0
+.ic v(xone.xsa.q)=0 v(xone.xsa.qn)={vdd}
+.ic v(xzero.xcell1.q)={vdd} v(xzero.xcell1.qb)=0 v(xzero.xcell2.q)=0 v(xzero.xcell2.qb)={vdd} v(xzero.xcell3.q)={vdd} v(xzero.xcell3.qb)=0
+.ic v(xzero.xcell4.q)=0 v(xzero.xcell4.qb)={vdd} v(xzero.xcell5.q)={vdd} v(xzero.xcell5.qb)=0 v(xzero.xcell6.q)=0 v(xzero.xcell6.qb)={vdd}
+.ic v(xzero.xcell7.q)={vdd} v(xzero.xcell7.qb)=0 v(xzero.xcell8.q)=0 v(xzero.xcell8.qb)={vdd} v(xzero.xcell9.q)={vdd} v(xzero.xcell9.qb)=0
+.ic v(xzero.xcell10.q)=0 v(xzero.xcell10.qb)={vdd} v(xzero.xcell11.q)={vdd} v(xzero.xcell11.qb)=0 v(xzero.xcell12.q)=0 v(xzero.xcell12.qb)={vdd}
+.ic v(xzero.xcell13.q)={vdd} v(xzero.xcell13.qb)=0 v(xzero.xcell14.q)=0 v(xzero.xcell14.qb)={vdd} v(xzero.xcell15.q)={vdd} v(xzero.xcell15.qb)=0
+.ic v(xzero.xsa.q)=0 v(xzero.xsa.qn)={vdd}
 
 .csparam supply={vdd}
 
+* Newton from the .ic starting point does not converge under KLU, so go to gmin stepping at once
+.options noopiter
+
 .control
 set noaskquit
-save wl0 xcol.xcell0.q xcol.xcell0.qb
-tran 10p 22n 0 20p
-
+save wl0 xone.xcell0.q xzero.xcell0.qb
 let half = supply / 2
 let high90 = 0.9 * supply
 
-* word-line pulses of the two writes
-meas tran wl_rise1 when v(wl0)=half rise=1
-meas tran wl_fall1 when v(wl0)=half fall=1
-meas tran wl_rise2 when v(wl0)=half rise=2
-meas tran wl_fall2 when v(wl0)=half fall=2
+* The tran stops once the word line has fallen, or 0.3 ns later for a cell that has not yet
+* flipped.
+stop when v(wl0) > $&half
+tran 20p 8n
+let opened = time[length(time) - 1]
+delete all
+stop when v(wl0) < $&half
+resume
+let after = time ge opened
+let flipped = (maximum(v(xone.xcell0.q) * after) gt high90) * (maximum(v(xzero.xcell0.qb) * after) gt high90)
+if flipped = 0
+  let later = time[length(time) - 1] + 0.3e-9
+  delete all
+  stop when time > $&later
+  resume
+end
+
+meas tran wl_rise when v(wl0)=half rise=1
+meas tran wl_fall when v(wl0)=half fall=1
 
 * raised node passing 90%
-meas tran q_high when v(xcol.xcell0.q)=high90 rise=1 td=$&wl_rise1
-meas tran qb_high when v(xcol.xcell0.qb)=high90 rise=1 td=$&wl_rise2
+meas tran q_high when v(xone.xcell0.q)=high90 rise=1 td=$&wl_rise
+meas tran qb_high when v(xzero.xcell0.qb)=high90 rise=1 td=$&wl_rise
 
-let width_1 = 1e9 * (wl_fall1 - wl_rise1)
-let width_0 = 1e9 * (wl_fall2 - wl_rise2)
-let flip_1 = 1e9 * (q_high - wl_rise1)
-let flip_0 = 1e9 * (qb_high - wl_rise2)
-let ratio_1 = width_1 / flip_1
-let ratio_0 = width_0 / flip_0
-echo "width_1_ns = $&width_1"
-echo "width_0_ns = $&width_0"
+let width = 1e9 * (wl_fall - wl_rise)
+let flip_1 = 1e9 * (q_high - wl_rise)
+let flip_0 = 1e9 * (qb_high - wl_rise)
+let ratio_1 = width / flip_1
+let ratio_0 = width / flip_0
+echo "width_1_ns = $&width"
+echo "width_0_ns = $&width"
 echo "flip_1_ns = $&flip_1"
 echo "flip_0_ns = $&flip_0"
 echo "ratio_1 = $&ratio_1"

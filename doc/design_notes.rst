@@ -309,6 +309,27 @@ Design failures
      - Each whole-macro run holds about 3 GB, and signoff starts the runs in the order of the
        rows, so the five function runs and three access runs started together (24 GB).
      - make test runs seven at a time (21 GB at the start). Eight only fit with smaller runs.
+   * - The first offset search on floating bit lines repeated one read until it ran out of reads
+       in 2 of 30 samples (offset bench, ff, extracted column).
+     - A read replaced a bracket end only when its split was closer to the other end, and short
+       word-line pulses that do not open the cell all give the same split.
+     - A read inside the bracket always replaces the end on its side, by control, and the search
+       ends when the two splits are within 0.125 mV in either order.
+   * - With a 30 ps step limit the offset moved by up to 0.5 mV against a 5 ps limit (offset
+       bench, ss, samples 3 and 9, extracted column, one-off runs).
+     - The StrongARM's first phase builds a differential of a few microvolts, which ngspice's
+       default truncation-error tolerance lets drift at large steps.
+     - trtol=1 on the 30 ps limit: within 0.2 mV of the 5 ps runs at 40% of their CPU time.
+   * - Every tran of the offset bench spent about 170 Newton iterations on its operating point.
+     - With all sixteen cells set by .ic, Newton from the starting point does not converge under
+       KLU, and ngspice falls back on gmin stepping after 100 iterations.
+     - .options noopiter goes to gmin stepping at once (about 70 iterations); the write_pulse
+       bench does the same.
+   * - A lean write_pulse deck with schematic cells on the extracted bit-line capacitance flipped
+       the written cell in 0.197 ns at tt against 0.264 ns for the drawn column (no mismatch).
+     - The drawn cell's q and qb carry 1.2 and 1.7 fF of wiring that the schematic lacks, and the
+       difference between them makes the write of 0 the slower one.
+     - The two written cells sit in two extracted columns, so the flip is the drawn cell's.
 
 Missed rows
 -----------
@@ -388,7 +409,168 @@ Sense amplifier targets
   at ss, and 0.53 to 0.56 and 0.57 to 0.60 ns at fs_cold, with a 60 mV split. The offset sigma is
   at most 6.06 mV (ff) and the mean -0.58 to -0.84 mV (offset bench, sign-off run of ae3cf66). The
   plan's 0.65 ns from sae to dout is still missed at ss on the extraction; read access keeps
-  1.7 ns of margin.
+  1.7 ns of margin. Those delays came from the read runs of the old offset bench. The bench on
+  floating bit lines (see Offset bench) no longer has them, and the model bench's sense delays in
+  the Model section take their place.
+
+Offset bench
+------------
+
+The offset bench (benches/offset.sp) reads the extracted column with its bit lines floating, as
+in the macro. Each read starts from .ic at the release of the precharge, whose pre_n comes from a
+copy of the timing generator's 4/2 um output stage. The word line of cell 0 (holding 1) or cell 1
+(holding 0) then opens for a controlled time from a kit and2_4 on the bench supply, loaded with
+40 fF for the other fifteen columns' cells and wiring, and closes before sae. sae comes from a copy
+of the timing generator's path from t_sense (the two delay cells that end sae, the NAND3 and the
+three driver stages). It drives the drawn sae line of the column and 15 x 17.76 fF for the other
+columns, each a sense amplifier's sae input (8.26 fF, the charge of a full swing on the schematic
+block at tt) and its drawn sae wiring (9.5 fF, summed from the extraction). The figure is the split v(bl) - v(blb) at sae's 50% point. A read whose word line is above
+10% of vdd at that point fails the run.
+
+The search sets a control u between -1 and 1, which opens cell 0 (u > 0) or cell 1 (u < 0) for
+300 ps times the size of u. The split grows exponentially with the pulse while the word line barely
+reaches the access device's threshold, and linearly beyond that, so the search halves the bracket
+of measured splits and picks u for the middle split on a log scale or a linear one, switching
+whenever a read lands far from the split it aimed at. It ends when the two reads that bound the
+decision are within 0.125 mV, the bracket of the old bench. The second history starts from the
+first one's two bounding reads and only searches further if the decision has moved, so a run
+without a gap takes two reads for it. Each read stops once the output latch has flipped or once
+the driver of the value that it already holds has fired, since the latch cannot move after that.
+A decision that is still open when sae falls leaves the latch at its old value, as in the macro. A
+history that leaves the range (about +-70 mV at ss) or runs out of its 20 reads prints no offset.
+The old bench's read delay and energy runs are dropped, since the model bench measures the sense
+delay.
+
+The old bench (2 kOhm drive from ideal sources, sae from a kit inv_2) gave 6.06 mV of sigma and a
+mean of -0.84 mV at ff, and its largest gap was 0.625 mV at ss (sign-off run of a48125c). The new
+bench gave the figures below, each from `signoff sim signoff/sram16x16.toml offset --corner CORNER
+-j 2` with the bench of commit ed74f7b, extracted column, 30 mismatch samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma (mV)
+     - Largest gap (mV)
+     - Mean (mV)
+     - Reads a run, mean and most
+   * - tt
+     - 7.39
+     - 0
+     - +1.43
+     - 12.6, 15
+   * - ss
+     - 6.78
+     - 0.088
+     - +1.08
+     - 13.2, 19
+   * - ff
+     - 7.73
+     - 0.0001
+     - +1.79
+     - 13.5, 16
+   * - sf_hot
+     - 7.57
+     - 0
+     - +1.53
+     - 13.2, 15
+   * - fs_cold
+     - 6.86
+     - 0.114
+     - +1.14
+     - 14.8, 19
+
+On floating bit lines the sigma at ff is 1.7 mV higher and the mean has moved by about +2.6 mV,
+to 0.21 mV inside the 2 mV limit of offset_mean. The kickback of the input pair is no longer
+restored by a source, and the two drawn bit lines differ in wiring (26.8 fF on bl against 26.4 fF
+on blb, summed from the extraction), so the same charge moves them by different amounts. That
+reading is not yet confirmed by a run. The largest gap at ss fell from 0.625 mV to 0.088 mV.
+
+The step limit is 30 ps with trtol=1. On samples 3 and 9 at ss the offsets were 15.71 and 3.93 mV
+against 15.80 and 3.96 mV with a 5 ps limit, and 16.03 and 3.46 mV at 30 ps with ngspice's default
+trtol (one-off runs of this bench's deck, extracted column, not kept).
+
+Write pulse bench
+-----------------
+
+The write_pulse bench (benches/write_pulse.sp) runs one write cycle. The timing generator and the
+row decoder are schematics, clocked through the kit clock gate after a clear, and the cycle writes
+1 into cell 0 of one extracted column and 0 into cell 0 of another, both on word line 0, so both
+directions come from one run. The word-line width is taken at 50% of vdd on word line 0, and each
+flip from the word line's rise to the raised node passing 90%. The run stops once the word line
+has fallen, or 0.3 ns later if a cell has not yet flipped.
+
+The other fourteen columns and the drawn wiring are lumped on the lines. The input loads are the
+charge of a full swing on the schematic blocks at tt (a one-off deck, not kept), and the wiring is
+summed from the extracted column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Block load a column
+     - Drawn wiring a column
+     - Lumped, for fourteen columns
+   * - word line 0
+     - 1.11 fF (two access gates)
+     - 1.6 fF
+     - 37.9 fF
+   * - pre_n
+     - 2.64 fF (precharge)
+     - 0.76 fF
+     - 47.6 fF
+   * - wen
+     - 3.27 fF (write driver)
+     - 0.58 fF
+     - 53.9 fF
+   * - sae
+     - 8.26 fF (sense amplifier)
+     - 9.5 fF
+     - 248.6 fF
+   * - word lines 1 to 15
+     - 16 x 1.11 fF
+     - 16 x 1.6 fF
+     - 43.4 fF each, for all sixteen columns
+
+The two extracted columns carry their own share of every line.
+
+The old deck wrote one extracted column among fifteen schematic load columns in two cycles over
+22 ns. Both decks were run with `signoff sim ... write_pulse --corner CORNER -j 2`, 30 mismatch
+samples, the old one as on commit 4224a36 and the new one as on commit ed74f7b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Deck
+     - Ratio, least
+     - Width (ns)
+     - Worse flip (ns)
+   * - tt
+     - old
+     - 3.010
+     - 0.805 to 0.852
+     - 0.248 to 0.271
+   * - tt
+     - new
+     - 2.877
+     - 0.795 to 0.849
+     - 0.264 to 0.291
+   * - ss
+     - old
+     - 3.267
+     - 1.363 to 1.456
+     - 0.371 to 0.430
+   * - ss
+     - new
+     - 3.080
+     - 1.319 to 1.442
+     - 0.396 to 0.457
+
+The new word line 0 carries the drawn wiring of all sixteen columns (1.6 fF each, from the
+extraction), where the old one had the fifteen schematic cells' gates and an 8 fF estimate, so it
+rises more slowly and each flip, measured from its 50% point, is about 6% longer. The width is 1%
+(tt) to 3% (ss) shorter, and the least ratio 4% (tt) to 6% (ss) lower on the new deck.
 
 Sign-off run
 ------------
@@ -633,7 +815,8 @@ logic levels at the ends of the cycles. At ss every sampled cell, output and sae
 run on a quiet machine, extracted column, against the sign-off run of ae3cf66). The write_pulse and
 offset benches keep their fine steps: at 40 ps the word-line width moved by 0.7% to 2% (write_pulse, tt and ss, no
 mismatch), and at 20 ps four of ten offset samples moved by one step of the search, 0.25 mV (offset
-bench, ss); both extracted column, one-off runs not kept.
+bench, ss); both extracted column, one-off runs not kept. The rebuilt write_pulse bench keeps the
+20 ps limit, and the rebuilt offset bench uses 30 ps with trtol=1 (see Offset bench).
 
 The runs of the sign-off run of a48125c, seven at a time, read off their files' times:
 
@@ -670,6 +853,44 @@ The runs of the sign-off run of a48125c, seven at a time, read off their files' 
    * - snm, write, hold, leakage, logic
      - 362
      - 5 min in all
+
+The offset and write_pulse benches were rebuilt after that run. Their CPU time below is the user
+time of `signoff sim ... --corner CORNER -j 2` over 30 samples, on a machine shared with other
+designers' runs (load average 5 to 7 on 8 threads), for the runs named under Offset bench and Write
+pulse bench. The old decks were timed the same way for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU time a run
+     - CPU time
+   * - offset, new, tt, ss, ff, sf_hot, fs_cold
+     - 150
+     - 7.8, 10.2, 9.2, 8.8 and 16.1 s
+     - 26 min in all
+   * - offset, old, tt (load average 2)
+     - 4
+     - 25.8 s
+     - 103 s
+   * - offset, new, tt (load average 2)
+     - 4
+     - 7.7 s
+     - 31 s
+   * - write_pulse, new, tt and ss
+     - 60
+     - 4.1 and 5.1 s
+     - 4.6 min
+   * - write_pulse, old, tt and ss
+     - 60
+     - 33.3 and 35.4 s
+     - 34.4 min
+
+The new offset bench takes 30% of the old one's time at tt, and the new write_pulse bench 12% to
+14%. Scaled from the sign-off run's 43 and 55 min, that is about 13 to 18 min for the offset bench
+and about 7 min for write_pulse over their 150 runs each. fs_cold costs the offset bench most: its
+reads take longer to decide and it needs 14.8 reads a run.
 
 Crossing corners
 ----------------

@@ -213,3 +213,30 @@ what the benches could see.
        a rise of any other row past 10% of vdd is a stray.
      - no_stray_row at every corner; tests/timing_bench.test has two rows together and a 0.3 V
        glitch.
+
+Review of the signed-off macro
+------------------------------
+
+The macro of commit 4224a36, with the extracted column, was reviewed by reading its netlists,
+benches, model and layout scripts and the clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The offset bench drove the bit lines through 2 kOhm from ideal sources, which restored the
+       sense amplifier's kickback within about 120 ps where a real bit line floats, and sae came
+       from a kit inv_2 with a sharp edge rather than the timing generator's driver and its line.
+     - moderate
+     - The bit lines float after the column's own precharge is released by the timing
+       generator's pre_n stage. A cell of the column sets the split through a word-line pulse, and
+       the split is measured at sae. sae comes from a copy of the timing generator's sae path on
+       the drawn line, with the other fifteen columns' load.
+     - sense_offset, offset_history_gap and offset_mean on the new offset bench, 30 samples at
+       every corner, extracted; tests/offset_bench.test on stand-in cells.

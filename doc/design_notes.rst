@@ -480,11 +480,14 @@ bench gave the figures below, each from `signoff sim signoff/sram16x16.toml offs
      - +1.14
      - 14.8, 19
 
-On floating bit lines the sigma at ff is 1.7 mV higher and the mean has moved by about +2.6 mV,
-to 0.21 mV inside the 2 mV limit of offset_mean. The kickback of the input pair is no longer
-restored by a source, and the two drawn bit lines differ in wiring (26.8 fF on bl against 26.4 fF
-on blb, summed from the extraction), so the same charge moves them by different amounts. That
-reading is not yet confirmed by a run. The largest gap at ss fell from 0.625 mV to 0.088 mV.
+The new deck puts other devices ahead of the column, so signoff's seeds give the column other
+mismatch draws than in the old deck, and the two tables compare different sets of 30 samples. The
+spread between sets is large: a second set at ff (`--seed 2`) gave 5.62 mV of sigma and a mean of
++0.05 mV against 7.73 and +1.79 mV, and the mean of 30 samples has a standard error of about
+1.3 mV (sigma over the square root of 30) against the 2 mV limit of offset_mean. Without
+mismatch (`--samples 0`) the offset is -0.28 mV at tt, -0.27 mV at ss and -0.07 mV at ff on the new
+bench, against +0.19, 0 and +0.19 mV on the old one, so floating bit lines move the systematic
+part by about -0.3 to -0.5 mV. The largest gap at ss fell from 0.625 mV to 0.088 mV.
 
 The step limit is 30 ps with trtol=1. On samples 3 and 9 at ss the offsets were 15.71 and 3.93 mV
 against 15.80 and 3.96 mV with a 5 ps limit, and 16.03 and 3.46 mV at 30 ps with ngspice's default
@@ -571,6 +574,10 @@ The new word line 0 carries the drawn wiring of all sixteen columns (1.6 fF each
 extraction), where the old one had the fifteen schematic cells' gates and an 8 fF estimate, so it
 rises more slowly and each flip, measured from its 50% point, is about 6% longer. The width is 1%
 (tt) to 3% (ss) shorter, and the least ratio 4% (tt) to 6% (ss) lower on the new deck.
+
+At the other corners the new deck gave a least ratio of 2.980 at ff, 2.915 at sf_hot and 3.068 at
+fs_cold (30 samples each, same command), so write_pulse_ratio holds at every corner with the
+least margin at tt.
 
 Sign-off run
 ------------
@@ -878,19 +885,19 @@ pulse bench. The old decks were timed the same way for comparison.
      - 4
      - 7.7 s
      - 31 s
-   * - write_pulse, new, tt and ss
-     - 60
-     - 4.1 and 5.1 s
-     - 4.6 min
+   * - write_pulse, new, tt, ss, ff, sf_hot, fs_cold
+     - 150
+     - 4.1, 5.1, 4.2, 4.6 and 8.4 s
+     - 13.2 min in all
    * - write_pulse, old, tt and ss
      - 60
      - 33.3 and 35.4 s
      - 34.4 min
 
 The new offset bench takes 30% of the old one's time at tt, and the new write_pulse bench 12% to
-14%. Scaled from the sign-off run's 43 and 55 min, that is about 13 to 18 min for the offset bench
-and about 7 min for write_pulse over their 150 runs each. fs_cold costs the offset bench most: its
-reads take longer to decide and it needs 14.8 reads a run.
+14% at tt and ss. Scaled from the sign-off run's 43 and 55 min, that is about 13 to 18 min for the
+offset bench and about 8 to 9 min for write_pulse over their 150 runs each. fs_cold costs both
+benches most: the offset bench's reads take longer to decide there and it needs 14.8 reads a run.
 
 Crossing corners
 ----------------

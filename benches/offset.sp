@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vbench bench 0 {vdd}
 
-* precharge release
+* precharge release, through a copy of the timing generator's pre_n output stage
 Vpre pre_in 0 PWL(0 0 20p 0 {20p + tedge} {vdd})
 Rpre pre_in pre_s 500
 Xpre_a pre_s vss vss bench bench pre_a sky130_fd_sc_hd__inv_1
@@ -76,7 +76,8 @@ Cdout dout vss 10f
 .csparam edge={tedge}
 
 * With every cell set by .ic, Newton from the starting point does not converge under KLU and
-* ngspice falls back on gmin stepping anyway, so skip the direct attempt.
+* ngspice falls back on gmin stepping anyway, so skip the direct attempt. trtol=1 holds the
+* StrongARM's first phase, a differential of microvolts, at the 30 ps step limit.
 .options noopiter trtol=1
 
 .control

@@ -437,7 +437,8 @@ first one's two bounding reads and only searches further if the decision has mov
 without a gap takes two reads for it. Each read stops once the output latch has flipped or once
 the driver of the value that it already holds has fired, since the latch cannot move after that.
 A decision that is still open when sae falls leaves the latch at its old value, as in the macro. A
-history that leaves the range (about +-70 mV at ss) or runs out of its 20 reads prints no offset.
+history that leaves the range (+-71 mV at ss, the narrowest, and +-180 mV at fs_cold, without
+mismatch) or runs out of its 20 reads prints no offset.
 The old bench's read delay and energy runs are dropped, since the model bench measures the sense
 delay.
 

@@ -244,3 +244,14 @@ benches, model and layout scripts.
        model.energy_error_pct printed; tests/model_sv.test (C_bl doubled and I_read halved move
        read_ns by the equations' amount); the timing-generator fault caught by model_read (model
        bench on a patched copy at ss).
+   * - R9
+     - The offset bench drove the bit lines through 2 kOhm from ideal sources, which restored the
+       sense amplifier's kickback within about 120 ps where a real bit line floats, and sae came
+       from a kit inv_2 with a sharp edge rather than the timing generator's driver and its line.
+     - moderate
+     - The bit lines float after the column's own precharge is released by the timing
+       generator's pre_n stage. A cell of the column sets the split through a word-line pulse, and
+       the split is measured at sae. sae comes from a copy of the timing generator's sae path on
+       the drawn line, with the other fifteen columns' load.
+     - sense_offset, offset_history_gap and offset_mean on the new offset bench, 30 samples at
+       every corner, extracted; tests/offset_bench.test on stand-in cells.

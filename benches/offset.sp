@@ -60,6 +60,9 @@ Csae_other sae vss {15 * (8.26f + 9.5f)}
 Xload vss dout vss vss bench bench q sky130_fd_sc_hd__dfxtp_1
 Cdout dout vss 10f
 
+* the generator's read-off gate on sae, placed last so that the column keeps its mismatch draws
+Xclose sae vdd vss vss vdd vdd read_off_n sky130_fd_sc_hd__nand2_1
+
 * initial state
 .ic v(bl)={vdd} v(blb)={vdd} v(pre_n)=0
 .ic v(xcol.xsa.q)={qinit*vdd} v(xcol.xsa.qn)={(1-qinit)*vdd}

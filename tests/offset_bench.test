@@ -22,6 +22,7 @@ proc kit {{close 30p}} {
         buf_2 a x {[on a]}
         clkdlybuf4s50_1 a x {[on a]}
         nand3_1 {a b c} y {1 - [on a] * [on b] * [on c]}
+        nand2_1 {a b} y {1 - [on a] * [on b]}
     } {
         lappend lines ".subckt sky130_fd_sc_hd__$cell $pins vgnd vnb vpb vpwr $out" \
             "B1 out_s vgnd V = v(vpwr, vgnd) * [subst $function]" "R1 out_s $out 100" \

@@ -4,7 +4,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/sram16x16.sp benches/function.sp benches/access.sp benches/energy.sp
 
-.PHONY: all netlists flow model-params layout demo test unit signoff plots clean crossings bitline
+.PHONY: all netlists flow model-params layout demo test unit signoff plots clean crossings bitline pins
 
 all: netlists layout
 
@@ -12,10 +12,10 @@ netlists: $(GENERATED)
 
 # The interface logic through the OpenROAD flow, and its routed netlist for the benches. The flow
 # bench rebuilds the same netlist during sign-off, so netlists leaves the committed one alone.
-FLOW_FINAL := build/flow/results/sky130hd/sram16x16_ctrl/base/6_final.v
+FLOW_FINAL := build/flow/results/sky130hd/sram16x16_ctrl/base/6_final
 flow:
 	tclsh flow/run.tcl build/flow
-	tclsh scripts/ctrl_netlist.tcl $(FLOW_FINAL) $(KIT_CELLS) spice/sram16x16_ctrl.sp
+	tclsh scripts/ctrl_netlist.tcl $(FLOW_FINAL).v $(FLOW_FINAL).spef $(KIT_CELLS) spice/sram16x16_ctrl.sp
 
 # the model's typical parameters, which the logic bench reads
 model-params: netlists layout
@@ -98,3 +98,7 @@ bitline: layout
 	    signoff sim signoff/column.toml bitline --corner $$corner --out build/bitline/extracted-$$corner; \
 	    signoff sim signoff/column.toml bitline --corner $$corner --schematic --out build/bitline/schematic-$$corner; \
 	done
+
+# input pin capacitance at tt, outside CI
+pins:
+	signoff sim signoff/sram16x16.toml pins --corner tt --out build/pins

@@ -79,7 +79,7 @@ if {$entries != $drc} {
 # routed netlist for the macro benches
 set kit_cells $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 if {[catch {exec tclsh [file join $root scripts ctrl_netlist.tcl] [file join $results 6_final.v] \
-        $kit_cells [file join $dir sram16x16_ctrl.sp] >@ stdout 2>@ stderr}]} {
+        [file join $results 6_final.spef] $kit_cells [file join $dir sram16x16_ctrl.sp] >@ stdout 2>@ stderr}]} {
     fail "no SPICE netlist from the routed design"
 }
 

@@ -372,39 +372,56 @@ proc access_deck {file} {
     close $out
 }
 
-# energy: eight random words written to random rows, with the row checked after each write
-proc energy_deck {file seed} {
+# energy: random words written to random rows, each row checked after its write, then random rows
+# read and their outputs checked against the contents
+proc energy_deck {file seed writes reads} {
     expr {srand($seed)}
     set rows {}
     for {set r 0} {$r < 16} {incr r} {
         lappend rows [expr {int(rand() * 65536)}]
     }
     set cycles [list [cycle 0 0 0 0 0] [cycle 0 1 0 0 0]]
-    for {set i 0} {$i < 8} {incr i} {
+    for {set i 0} {$i < $writes} {incr i} {
         lappend cycles [cycle 1 1 1 [expr {int(rand() * 16)}] [expr {int(rand() * 65536)}]]
+    }
+    for {set i 0} {$i < $reads} {incr i} {
+        lappend cycles [cycle 1 1 0 [expr {int(rand() * 16)}] 0]
     }
 
     set out [open $file w]
-    header $out "sram16x16 energy: eight random words written, seed $seed" $cycles
+    header $out "sram16x16 energy: $writes random words written and $reads read, seed $seed" $cycles
     initial_state $out $rows 0
     puts $out ""
-    puts $out ".tran 50p [fmt [clk_edge [llength $cycles]]]"
+    # Only the charge of each cycle and the logic levels at its end are judged, so the step may grow
+    # to 0.25 ns between edges. Against a 50 ps limit the mean write energy moved by 0.1%.
+    puts $out ".tran 100p [fmt [clk_edge [llength $cycles]]] 0 0.25n"
     puts $out ""
     puts $out ".control"
-    puts $out "save v(vdd) i(vdd) [join [cell_nodes]]"
+    puts $out "save v(vdd) i(vdd) [join [cell_nodes]] [join [dout_nodes]]"
     puts $out "run"
     sample_indices $out [llength $cycles]
     puts $out "let state = vector(16)"
+    set contents $rows
     for {set k 2} {$k < [llength $cycles]} {incr k} {
         set row [dict get [lindex $cycles $k] addr]
-        set word [dict get [lindex $cycles $k] din]
-        puts $out "meas tran charge$k integ i(vdd) from=[fmt [clk_edge $k]] to=[fmt [clk_edge [expr {$k + 1}]]]"
+        set point [expr {$k + 1}]
+        puts $out "meas tran charge$k integ i(vdd) from=[fmt [clk_edge $k]] to=[fmt [clk_edge $point]]"
         puts $out "let joules$k = -supply * charge$k"
-        puts $out "echo energy $k \$&joules$k >> samples.txt"
-        for {set c 0} {$c < 16} {incr c} {
-            puts $out "let state\[$c\] = v([column_net $c xcell$row q])\[idx\[[expr {$k + 1}]\]\]"
+        if {[dict get [lindex $cycles $k] we]} {
+            set word [dict get [lindex $cycles $k] din]
+            lset contents $row $word
+            puts $out "echo energy $k write \$&joules$k >> samples.txt"
+            for {set c 0} {$c < 16} {incr c} {
+                puts $out "let state\[$c\] = v([column_net $c xcell$row q])\[idx\[$point\]\]"
+            }
+            puts $out "echo row $k $row $word \$&state >> samples.txt"
+        } else {
+            puts $out "echo energy $k read \$&joules$k >> samples.txt"
+            for {set c 0} {$c < 16} {incr c} {
+                puts $out "let state\[$c\] = v(dout$c)\[idx\[$point\]\]"
+            }
+            puts $out "echo read $k $row [lindex $contents $row] \$&state >> samples.txt"
         }
-        puts $out "echo row $k $row $word \$&state >> samples.txt"
     }
     puts $out ".endc"
     puts $out ".end"
@@ -413,4 +430,4 @@ proc energy_deck {file seed} {
 
 function_deck $outdir/function.sp
 access_deck $outdir/access.sp
-energy_deck $outdir/energy.sp 7
+energy_deck $outdir/energy.sp 7 32 12

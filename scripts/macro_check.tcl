@@ -249,32 +249,78 @@ proc check_access {samples} {
     puts "din_margin_ns = [format %.4f [lindex $margins 1]]"
 }
 
-# write_pj: mean supply energy of a write cycle. errors: bits of the written row that do not
-# hold their new value at the end of the cycle.
+# Levels of one sampled word against the word expected, as a count of wrong bits
+proc wrong_bits {words half what} {
+    if {[llength $words] != 19} { fail "$what line has [llength $words] values, 19 expected" }
+    lassign $words k row word
+    set word [integer $word]
+    set wrong 0
+    set c 0
+    foreach value [numbers [lrange $words 3 end] 16 $what] {
+        if {($value > $half) != [bit $word $c]} {
+            incr wrong
+        }
+        incr c
+    }
+    return $wrong
+}
+
+# write_pj and word_max_pj: mean and largest supply energy of a write cycle. read_pj: mean energy of
+# a read cycle. errors: bits of a written row that do not hold their new value at the end of the
+# cycle. read_errors: outputs that differ from the stored word at the end of a read.
 proc check_energy {samples} {
     set half [expr {[supply $samples] / 2}]
-    set energies {}
+    set energies [dict create write {} read {}]
     foreach words [lines_of $samples energy] {
-        lassign [numbers $words 2 "energy line"] k joules
+        if {[llength $words] != 3} { fail "energy line '$words'" }
+        lassign $words k op joules
+        set k [integer $k]
+        if {![dict exists $energies $op]} { fail "energy of a '$op' cycle" }
+        set joules [number $joules "energy of cycle $k"]
         if {$joules <= 0} { fail "energy of $joules J in cycle $k" }
-        lappend energies $joules
+        dict lappend energies $op [list $k $joules]
+    }
+    foreach op {write read} {
+        if {[llength [dict get $energies $op]] == 0} { fail "no $op energy" }
+    }
+    set writes [dict get $energies write]
+    set rows [lines_of $samples row]
+    if {[llength $rows] != [llength $writes]} {
+        fail "[llength $rows] written rows checked for [llength $writes] writes"
     }
     set errors 0
-    foreach words [lines_of $samples row] {
-        if {[llength $words] != 19} { fail "row line has [llength $words] values, 19 expected" }
-        set word [integer [lindex $words 2]]
-        set c 0
-        foreach value [numbers [lrange $words 3 end] 16 "row"] {
-            if {($value > $half) != [bit $word $c]} {
-                incr errors
-            }
-            incr c
-        }
+    foreach words $rows {
+        incr errors [wrong_bits $words $half row]
     }
-    set mean [expr {[tcl::mathop::+ {*}$energies] / [llength $energies]}]
-    puts "writes = [llength $energies]"
+    set reads [lines_of $samples read]
+    if {[llength $reads] != [llength [dict get $energies read]]} {
+        fail "[llength $reads] reads checked for [llength [dict get $energies read]] read energies"
+    }
+    set read_errors 0
+    foreach words $reads {
+        incr read_errors [wrong_bits $words $half read]
+    }
+
+    foreach words $rows pair $writes {
+        lassign $pair k joules
+        if {[integer [lindex $words 0]] != $k} { fail "row line of cycle [lindex $words 0] against energy of cycle $k" }
+        puts [format "write %d: row %2d word %04x  %.4f pJ" $k [lindex $words 1] [lindex $words 2] [expr {$joules * 1e12}]]
+    }
+    set values {}
+    foreach pair $writes { lappend values [lindex $pair 1] }
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    set largest [tcl::mathfunc::max {*}$values]
+    set values {}
+    foreach pair [dict get $energies read] { lappend values [lindex $pair 1] }
+    set read_mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+
+    puts "writes = [llength $writes]"
     puts "write_pj = [format %.4f [expr {$mean * 1e12}]]"
+    puts "word_max_pj = [format %.4f [expr {$largest * 1e12}]]"
+    puts "reads = [llength $values]"
+    puts "read_pj = [format %.4f [expr {$read_mean * 1e12}]]"
     puts "errors = $errors"
+    puts "read_errors = $read_errors"
 }
 
 lassign $argv bench file

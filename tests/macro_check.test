@@ -180,27 +180,69 @@ test access-missing {no din line fails} -body {
     set status
 } -result 1
 
-proc energy_samples {first second} {
+# energy: writes of 0xFFFF into rows 5 and 6, the second with bit 0 left low, then reads of rows 5
+# and 6 whose outputs match the stored words
+proc energy_samples {first second {read_energies {2e-12 4e-12}}} {
     set ones {}
     for {set c 0} {$c < 16} {incr c} { lappend ones 1.8 }
-    set lines [list "supply 1.8" "energy 2 $first" "energy 3 $second" "row 2 5 65535 [join $ones]"]
-    lset ones 0 0.1
-    lappend lines "row 3 6 65535 [join $ones]"
+    set lines [list "supply 1.8" "energy 2 write $first" "row 2 5 65535 [join $ones]" \
+        "energy 3 write $second"]
+    set low [lreplace $ones 0 0 0.1]
+    lappend lines "row 3 6 65535 [join $low]"
+    lassign $read_energies one two
+    lappend lines "energy 4 read $one" "read 4 5 65535 [join $ones]"
+    lappend lines "energy 5 read $two" "read 5 6 65534 [join $low]"
     return [join $lines \n]
 }
 
-test energy-known {mean energy and a bit that was not written} -body {
+test energy-known {mean and largest write, mean read, and a bit that was not written} -body {
     lassign [run_check energy [energy_samples 1e-12 3e-12]] status output
-    list [figure $output write_pj] [figure $output errors]
-} -result {2.0000 1}
+    list $status [figure $output write_pj] [figure $output word_max_pj] [figure $output read_pj] \
+        [figure $output errors] [figure $output read_errors] [figure $output writes] [figure $output reads]
+} -result {0 2.0000 3.0000 3.0000 1 0 2 2}
 
-test energy-order {the mean does not depend on order} -body {
+test energy-order {the largest word is found in either order} -body {
     lassign [run_check energy [energy_samples 3e-12 1e-12]] status output
-    figure $output write_pj
-} -result 2.0000
+    list [figure $output write_pj] [figure $output word_max_pj]
+} -result {2.0000 3.0000}
+
+test energy-words {each word's energy is printed with its row and data} -body {
+    lassign [run_check energy [energy_samples 1e-12 3e-12]] status output
+    list [regexp -line {^write 2: row  5 word ffff  1.0000 pJ$} $output] \
+        [regexp -line {^write 3: row  6 word ffff  3.0000 pJ$} $output]
+} -result {1 1}
+
+test energy-read-wrong {an output that differs from the stored word is a read error} -body {
+    set text [string map {"read 5 6 65534 0.1" "read 5 6 65534 1.8"} [energy_samples 1e-12 3e-12]]
+    lassign [run_check energy $text] status output
+    figure $output read_errors
+} -result 1
 
 test energy-garbled {a garbled energy fails} -body {
     lassign [run_check energy [energy_samples 1e-12 nan]] status output
+    set status
+} -result 1
+
+test energy-garbled-read {a garbled read energy fails} -body {
+    lassign [run_check energy [energy_samples 1e-12 3e-12 {2e-12 2e-1x}]] status output
+    set status
+} -result 1
+
+test energy-no-reads {a run without reads fails} -body {
+    set text [join [lsearch -all -inline -not -regexp [split [energy_samples 1e-12 3e-12] \n] {^(energy [0-9]+ read|read)}] \n]
+    lassign [run_check energy $text] status output
+    list $status [string match "*no read energy*" $output]
+} -result {1 1}
+
+test energy-missing-row {a write without its row check fails} -body {
+    set text [join [lsearch -all -inline -not -glob [split [energy_samples 1e-12 3e-12] \n] "row 3 *"] \n]
+    lassign [run_check energy $text] status output
+    set status
+} -result 1
+
+test energy-unknown-op {an energy of a cycle that is neither a write nor a read fails} -body {
+    set text [string map {"energy 4 read" "energy 4 idle"} [energy_samples 1e-12 3e-12]]
+    lassign [run_check energy $text] status output
     set status
 } -result 1
 

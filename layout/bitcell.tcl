@@ -72,16 +72,17 @@ proc bitcell::draw {} {
 
     # transistors
     # Each tail shares its drain diffusion with the pull-down beside it, so
-    # the two generated devices overlap exactly over that contact.
-    set ny 1.50
+    # the two generated devices overlap exactly over that contact. Their
+    # centre at 1.62 keeps the drains under the q and qb contacts.
+    set ny 1.62
     set ay 1.29
     set py 2.745
-    device Xt2  sky130_fd_pr__nfet_01v8     0.84 0.15 0.50 $ny
-    device Xpd2 sky130_fd_pr__nfet_01v8     0.84 0.15 0.94 $ny
+    device Xt2  sky130_fd_pr__nfet_01v8     0.50 0.15 0.50 $ny
+    device Xpd2 sky130_fd_pr__nfet_01v8     0.50 0.15 0.94 $ny
     device Xax1 sky130_fd_pr__nfet_01v8     0.42 0.30 2.015 $ay
     device Xpu2 sky130_fd_pr__pfet_01v8_hvt 0.42 0.15 0.94 $py
-    device Xt1  sky130_fd_pr__nfet_01v8     0.84 0.15 5.50 $ny
-    device Xpd1 sky130_fd_pr__nfet_01v8     0.84 0.15 5.06 $ny
+    device Xt1  sky130_fd_pr__nfet_01v8     0.50 0.15 5.50 $ny
+    device Xpd1 sky130_fd_pr__nfet_01v8     0.50 0.15 5.06 $ny
     device Xax2 sky130_fd_pr__nfet_01v8     0.42 0.30 3.985 $ay
     device Xpu1 sky130_fd_pr__pfet_01v8_hvt 0.42 0.15 5.06 $py
 
@@ -119,6 +120,7 @@ proc bitcell::draw {} {
 
     # tail gates to the opposite bit lines
     pair poly 0.365 0.635 0.635 0.965
+    pair poly 0.425 0.90 0.575 1.25
     pair pc 0.415 0.715 0.585 0.885
     pair locali 0.335 0.715 1.54 0.885
     pair mcon 1.37 0.715 1.54 0.885

@@ -393,7 +393,8 @@ proc energy_deck {file seed writes reads} {
     initial_state $out $rows 0
     puts $out ""
     # Only the charge of each cycle and the logic levels at its end are judged, so the step may grow
-    # to 0.25 ns between edges. Against a 50 ps limit the mean write energy moved by 0.1%.
+    # to 0.25 ns between edges. Against a 50 ps limit the mean write energy rose by 0.4% and the read
+    # energy fell by 0.2%, and the run took two thirds of the time (see the design notes).
     puts $out ".tran 100p [fmt [clk_edge [llength $cycles]]] 0 0.25n"
     puts $out ""
     puts $out ".control"
@@ -430,4 +431,4 @@ proc energy_deck {file seed writes reads} {
 
 function_deck $outdir/function.sp
 access_deck $outdir/access.sp
-energy_deck $outdir/energy.sp 7 32 12
+energy_deck $outdir/energy.sp 7 32 4

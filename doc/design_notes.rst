@@ -47,9 +47,11 @@ Sizing
      - Devices
      - Reason
    * - bitcell
-     - pull-ups pfet_01v8_hvt 0.42/0.15, pull-downs and tails 0.84/0.15, access 0.42/0.3
-     - Pull-down plus tail against the long access device gives a read ratio of 2. The long access
-       device has 25 mV sigma Vt instead of 55 mV. hvt pull-ups set the standby leakage.
+     - pull-ups pfet_01v8_hvt 0.42/0.15, pull-downs and tails 0.5/0.15, access 0.42/0.3
+     - Pull-down plus tail against the long access device gives a read ratio of about 1.2. The
+       long access device has 25 mV sigma Vt instead of 55 mV, so the read SNM holds at 119.6 mV
+       (mean minus 3 sigma, sf_hot, 1.62 V). The tails were 0.84 um with a ratio of 2 and are
+       narrow for write energy (see Missed rows). hvt pull-ups set the standby leakage.
    * - precharge
      - pull-ups 1.0/0.15, equaliser 0.42/0.15
      - restore of a written bit line in 0.70 ns or less at ss (write bench, 30 samples, sign-off
@@ -69,10 +71,12 @@ Sizing
        same run). The sae driver holds sae ahead of the word line's close with the drawn sae
        line (see Design failures).
 
-The bit line carries 58.9 fF on the extracted column at tt and 59.0 fF at fs_cold, against
+The bit line carried 58.9 fF on the extracted column at tt and 59.0 fF at fs_cold, against
 30.6 fF of devices on the schematic, to which the schematic used to add a 10 fF wire estimate
 (bitline bench, from the charge of a full swing with the column idle, run by `make bitline` on
-the circuits of commit ae3cf66, extracted and schematic; no row judges it, so CI does not run it). The model bench
+the circuits of commit ae3cf66, extracted and schematic; no row judges it, so CI does not run it).
+With the 0.5 um pull-downs and tails it carries 52.1 fF at tt (bitline bench, extracted column,
+commit 03a943a). The model bench
 measures C_bl and the read current at every corner on the extracted column (see Model). Its read
 current is the bit line's mean discharge from the word line's rise to sae, so it is lower than the
 76 uA (fs_cold) and 97 uA (tt) of peak current that a one-off run on the schematic column gave
@@ -104,8 +108,8 @@ The sizes below are those that `make layout` draws on commit ae3cf66.
      - 3.19
      - 19.14
      - Odd rows are flipped, so neighbours share the supply rail, the n-well strip and the well
-       tap. Each tail shares its drain contact with its pull-down. Both tails sit on the side of
-       the bit line that gates them.
+       tap. Each tail shares its drain contact with its pull-down, so the two must be equally
+       wide. Both tails sit on the side of the bit line that gates them.
    * - sixteen cells
      - 51.04
      - 306.2
@@ -288,6 +292,16 @@ Design failures
        no sinks inside the block). The routed netlist is the synthesis' 67 cells, placed and
        routed: 5.976 pJ at tt and margins of 0.458 and 0.374 ns at ff (energy and access benches,
        extracted column, on that netlist).
+   * - With the wiring of the routed logic in its netlist, a random word write took 6.065 pJ at tt,
+       above the 6 pJ limit (energy bench, 32 words, extracted column, commit 0444745).
+     - The routed logic had entered the benches without its wires, and the row was met by 25 fJ.
+     - Pull-downs and tails of the cell 0.5 um wide instead of 0.84 um: 5.694 pJ (see Missed rows).
+   * - The first logic netlist with wiring (commit 0444745) held 12.0 fF of the block's 23.9 fF of
+       coupling, and 53 capacitors that joined a net to itself.
+     - OpenRCX lists a coupling under each of its nets, sometimes with the other net's node first,
+       and the reader took the net of the section for the first node.
+     - Both nodes of a coupling are looked up, the two listings must agree, and a coupling of a
+       net to itself fails (tests/spef.test).
    * - With the drawn sae wiring (9.5 fF a column, summed from the extraction) in the timing
        bench (schematic blocks), the read word line closed 0.094 ns (ss) and 0.049 ns (ff) before
        sae rose.
@@ -323,6 +337,107 @@ write_energy (6 pJ at tt)
   5.975 pJ (energy bench, tt, extracted column, commit ae3cf66). The row is met with 0.4% to
   spare. Further savings would come from the sixteen tail gates on each bit line or a narrower
   input pair, neither tried yet.
+
+write energy goal (5.7 pJ at tt)
+  The project holds write energy 5% under the specification's limit with the logic's wires in
+  place. The starting point is 6.0652 pJ mean and 6.3044 pJ for the largest word (energy bench,
+  32 words, tt, extracted column with the routed logic and its wiring, commit 0444745). To see
+  where it goes, the first 8 words of the same sequence were run once with each block on its own
+  supply (a one-off deck made from the energy bench, 0.25 ns step, same commit):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Supply of
+       - Write (pJ)
+       - Read (pJ)
+     * - interface logic
+       - 0.97
+       - 0.54
+     * - timing generator, with the pre_n, wen and sae lines that it drives
+       - 1.31
+       - 2.18
+     * - row decoder and word lines
+       - 0.42
+       - 0.40
+     * - sixteen columns
+       - 3.40
+       - 6.41
+     * - total
+       - 6.10
+       - 9.53
+
+  Each femtofarad of bit line costs 0.052 pJ a word, so the sixteen 58.9 fF bit lines account for
+  3.05 pJ of the columns' 3.40 pJ. Of the devices that do not set the read ratio, each column puts
+  4 um of write-driver gate and 0.6 fF of wire on wen, 2.4 um of precharge gate and 0.8 fF of wire on
+  pre_n, and 3.3 um of gate and 1.9 fF of wire on din (read from the extraction). Together wen and
+  pre_n come to about 0.7 pJ a write by estimate from those widths. Cutting their devices by the
+  12% that the lighter bit line allows would save about 0.05 pJ, too little for a redrawn driver
+  and precharge. The din lines toggle on half the bits of a random word and cost less. The sense
+  amplifier's input pair is about 5 fF of each bit line (30.6 fF of devices less the tails, access
+  drains, precharge and driver), worth 0.26 pJ, but isolating it needs two pass devices, a control
+  line and a redraw of the densest block, so it is left for the compact sense amplifier of the
+  next step. That leaves the tail gates, about 20 fF of each bit line.
+
+  Attempt 1: pull-downs and tails 0.6 um (both must be equally wide because they share a drain
+  contact). 8 words of the sequence: 6.103 pJ before, 5.831 pJ after (one-off deck, 0.25 ns step;
+  5.808 pJ with a 50 ps step), bit line 54.1 fF (bitline bench, tt), read SNM 161.7 mV (snm bench,
+  sf_hot, 30 samples, schematic), on the working tree of commit 0444745 with the change. Scaled to
+  the 32 words this gives about 5.79 pJ, short of the goal.
+
+  Attempt 2: both 0.5 um: 5.6771 pJ mean and 5.8993 pJ for the largest word, read 9.3008 pJ (energy
+  bench, 32 words and 4 reads, tt, extracted column, commit 03a943a), bit line 52.1 fF (bitline
+  bench, tt, extracted, same commit). The figures up to here were made with the logic netlist of
+  commit 0444745, which held only half of the logic's coupling (see Design failures). With the
+  whole coupling the write takes 5.6942 pJ mean and 5.9089 pJ for the largest word, and a read
+  9.2760 pJ (energy bench, same words, tt, extracted column, commit 2a2415b). The goal is met by
+  6 fJ, and the 0.25 ns step of the bench reads about 0.4% high (see CPU time), so there is little
+  to spare. The read ratio falls from 2 to about 1.2, and the reruns hold every row (table below).
+
+  A 0.42 um pair was also drawn, clean in DRC and LVS, but its read SNM was 80.2 mV against the
+  80 mV limit (snm bench, sf_hot, 30 samples, schematic), so it was not taken further.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row
+       - 0.84 um, worst corner (sign-off run of a48125c)
+       - 0.5 um
+       - Bench, corner and commit of the 0.5 um figure
+     * - read_snm
+       - 239.05 mV
+       - 119.56 mV
+       - snm, sf_hot at 1.62 V, 30 samples, schematic, 03a943a
+     * - bitline_split
+       - 334.73 mV
+       - 319.15 mV (fs_cold), 443.63 mV (ss)
+       - access, extracted column, 2a2415b
+     * - read_access
+       - 3.0265 ns
+       - 3.085 ns (ss), 2.3737 ns (fs_cold)
+       - access, extracted column, 2a2415b
+     * - write_flip
+       - 0.46275 ns
+       - 0.3852 ns (ss), 0.2792 ns (fs_cold)
+       - write, 30 samples, extracted column, 03a943a
+     * - write_regen
+       - 100.03 %
+       - 99.99 % (ss), 99.97 % (fs_cold)
+       - write, 30 samples, extracted column, 03a943a
+     * - hold_low_bitline
+       - 0 cells
+       - 0 cells, drift 1.26 mV
+       - hold, ff, extracted column, 03a943a
+     * - column_write_read, column_no_upset
+       - 0 bits, 0 cells
+       - 0 bits, 0 cells
+       - column, tt, extracted column, 03a943a
+
+  The lighter bit line and the weaker tails also speed the write: the flip at ss went from 0.463
+  to 0.385 ns. The read pays for it. The read current at tt fell from 67.6 to 53.1 uA and C_bl
+  from 58.9 to 52.1 fF (model bench, tt, commit 2a2415b, against the parameters of 4224a36), so
+  the split falls a little more slowly. The read is 58 ps slower at ss and 54 ps slower at fs_cold
+  than in the sign-off run of a48125c, part of it from the logic's wiring.
 
 standby_leakage (stretch, 2 uA at ff)
   Attempt 1: the first write driver, 6.17 uA (leakage bench, ff). Per column at ff, the 16 cells
@@ -548,7 +663,15 @@ may settle up to 7 ns after an edge and change at the edge itself, which gives t
 3 ns setup and 0 ns hold. The flow puts no buffer on the ports and builds no clock tree (see Design
 failures), so the routed netlist holds the 67 cells of the synthesis, and it has no routing or
 antenna violation. Every macro bench uses that netlist (spice/sram16x16_ctrl.sp), and CI compares
-it with the one that the flow bench rebuilds.
+it with the one that the flow bench rebuilds. The netlist carries the wiring of the routed block:
+the flow's final report extracts it with OpenRCX (the platform's rules have one corner, the
+typical one) into 6_final.spef, and scripts/ctrl_netlist.tcl adds each net's capacitance to
+ground as one capacitor and each coupled pair of nets as another. The largest nets are those that
+cross the block to the input pins: ce 22.6 fF, rst_n 23.7 fF and clk 19.3 fF to ground. The
+register outputs carry 0.6 to 3.5 fF. Two flow runs give the same netlist to the byte. The wiring
+slows the clock: clk to clk_g takes 0.125 ns at tt instead of 0.096 ns, and clk to the register
+outputs 0.337 ns instead of 0.287 ns (model bench, tt, commit 2a2415b, against the parameters of
+commit 4224a36).
 
 The flow bench of the same run gave no violation, a worst setup slack of 0.153 ns and a worst hold
 slack of 0.104 ns over the two corners with the derate. The setup figure is that of the din_q bounds
@@ -634,6 +757,17 @@ run on a quiet machine, extracted column, against the sign-off run of ae3cf66). 
 offset benches keep their fine steps: at 40 ps the word-line width moved by 0.7% to 2% (write_pulse, tt and ss, no
 mismatch), and at 20 ps four of ten offset samples moved by one step of the search, 0.25 mV (offset
 bench, ss); both extracted column, one-off runs not kept.
+
+The energy bench writes 32 words and reads 4 (38 cycles), and lets the step grow to 0.25 ns
+between edges. On the first 8 words and 4 reads, the mean write energy was 5.8314 pJ against
+5.8078 pJ with a 50 ps limit (0.4% higher), the largest word 6.014 against 5.996 pJ and the read
+energy 9.399 against 9.415 pJ, and the run took 315 s of CPU against 488 s (one-off decks made
+from the energy bench, tt, extracted column, working tree of commit 0444745 with 0.6 um pull-downs
+and tails). A 1 ns limit gave 5.8269 pJ in 320 s, no faster, because the short steps on the edges
+dominate. A reltol of 3e-3 took 270 s but read 19 bits wrong, so the tolerances stay. The whole
+bench took 651.7 s of CPU at tt on commit 2a2415b, with other runs sharing the machine. That is
+over three times the old 8-word bench: every cycle of the whole macro costs 17 to 22 s whatever
+the step, so the 32 writes alone take about 10 minutes.
 
 The runs of the sign-off run of a48125c, seven at a time, read off their files' times:
 

@@ -97,10 +97,12 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make layout` draws the column with Magic under build/layout. `make flow` runs the interface logic
-through the OpenROAD flow and writes its routed netlist to spice/sram16x16_ctrl.sp, and
+through the OpenROAD flow and writes its routed netlist, with the wiring capacitance that the flow
+extracts, to spice/sram16x16_ctrl.sp, and
 `make model-params` measures the model's typical parameters into model/params/tt.params. `make plots`
 remakes the datasheet plots (it needs gnuplot). `make crossings` runs each block's short benches at
-the crossing corners outside CI.
+the crossing corners outside CI, `make bitline` measures the bit-line capacitance, and `make pins`
+the input capacitance of every pin for the datasheet.
 
 ## Tools
 

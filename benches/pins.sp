@@ -12,7 +12,6 @@ Xdut clk rst_n ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 
 + din_q12 din_q13 din_q14 din_q15 clear vdd 0 sram16x16_ctrl
 
 * settling clock edge at 2 ns, then one pin every 10 ns from 10 ns: up at the start, down 5 ns later
-.param edge=100p
 Vclk clk_source 0 PWL(0 0 2n 0 2.1n {vdd} 4n {vdd} 4.1n 0 250n 0 250.1n {vdd} 255n {vdd} 255.1n 0)
 Rclk clk_source clk 500
 Vrst_n rst_n_source 0 PWL(0 {vdd} 230n {vdd} 230.1n 0 235n 0 235.1n {vdd})
@@ -63,7 +62,7 @@ Vdin15 din15_source 0 PWL(0 0 200n 0 200.1n {vdd} 205n {vdd} 205.1n 0)
 Rdin15 din15_source din15 500
 
 .control
-save all
+save v(vdd) i(vaddr0) i(vaddr1) i(vaddr2) i(vaddr3) i(vdin0) i(vdin1) i(vdin2) i(vdin3) i(vdin4) i(vdin5) i(vdin6) i(vdin7) i(vdin8) i(vdin9) i(vdin10) i(vdin11) i(vdin12) i(vdin13) i(vdin14) i(vdin15) i(vwe) i(vce) i(vrst_n) i(vclk)
 tran 10p 260n 0 0.2n
 let supply = v(vdd)[0]
 meas tran rise_addr0 integ i(vaddr0) from=9n to=14n

@@ -264,7 +264,7 @@ proc main {} {
     set out [open .spiceinit w]
     puts $out "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $out
-    kit_cells kit.spice sky130_fd_sc_hd__clkbuf_4
+    kit_cells kit.spice {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__buf_1}
 
     # drawn control-line and word-line wiring of one column, for the load columns
     set wires [model::wire_caps [setting SIGNOFF_NETLIST] column {sae pre_n wen wl5}]

@@ -218,7 +218,9 @@ Review of the signed-off macro
 ------------------------------
 
 The macro signed off on the extracted column (commit 4224a36) was reviewed against its netlists,
-benches, model and layout scripts.
+benches, model and layout scripts, and its clean-clone CI was run. The plan of the drawn macro that
+follows it was reviewed as well (P1 to P5), and the two findings that bear on this macro as it
+stands are in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +231,17 @@ benches, model and layout scripts.
      - Severity
      - Fix
      - Covered by
+   * - R5
+     - write_energy was met by 25 fJ (5.9755 pJ against 6 pJ, eight words at tt) with the routed
+       logic's wires left out, and the model's own parameters gave 6.40 pJ.
+     - serious
+     - The routed logic's netlist carries the flow's extracted wiring (ground and coupling
+       capacitance from its SPEF). The energy bench writes 32 seeded random words and prints each
+       word's energy, the largest and the read energy. The pull-downs and tails of the cell went
+       from 0.84 to 0.5 um, which takes 6.8 fF off each bit line (see the design notes).
+     - write_energy and the project goal energy.write_pj at most 5.7 pJ, both at tt with the
+       logic's wires; energy.word_max_pj and energy.read_pj printed; read_snm, bitline_split,
+       read_access, write_flip and hold_low_bitline on the narrower cell.
    * - R6
      - model_agreement could not fail. The model's read was gate_ns + sae_ns + a sense delay,
        each measured with the loads and edges of the transistor read it was compared with, so
@@ -240,10 +253,27 @@ benches, model and layout scripts.
        t0 and tau from the sense amplifier at two splits. The model bench compares the model with
        an independent read (rows 3 and 12, random words, sixteen observed columns) on read
        access, split and write energy.
-     - model_agreement on the independent read at every corner; model.split_error_pct and
-       model.energy_error_pct printed; tests/model_sv.test (C_bl doubled and I_read halved move
+     - model_agreement on the independent read at every corner; the project rows
+       model_split_agreement and model_energy_agreement (15 %) on the same runs;
+       tests/model_sv.test (C_bl doubled and I_read halved move
        read_ns by the equations' amount); the timing-generator fault caught by model_read (model
        bench on a patched copy at ss).
+   * - R7
+     - The 19.14 um^2 cell is larger than the kit's latch, and sixteen columns (9,368 um^2) exceed
+       a latch register file of kit cells.
+     - serious (product)
+     - A thin cell, a compact sense amplifier and sixteen columns drawn at pitch.
+     - Not covered yet: the dense array is the next step of the drawn macro, with the cell,
+       column and array areas as goals.
+   * - R8
+     - wordline_after_sense (24 ps at ff) and bitline_before_wordline raced two unrelated paths,
+       and both were measured only on the timing bench's schematic slice with lighter bit lines.
+     - moderate
+     - The read word line is closed by a gate on sae itself, so it falls after sae by
+       construction. The access bench measures both orders at the far column (column 15) on the
+       extracted columns.
+     - wordline_after_sense_far and bitline_before_wordline_far (access bench, every corner,
+       extracted column); the timing bench keeps its own rows.
    * - R9
      - The offset bench drove the bit lines through 2 kOhm from ideal sources, which restored the
        sense amplifier's kickback within about 120 ps where a real bit line floats, and sae came
@@ -255,3 +285,35 @@ benches, model and layout scripts.
        the drawn line, with the other fifteen columns' load.
      - sense_offset, offset_history_gap and offset_mean on the new offset bench, 30 samples at
        every corner, extracted; tests/offset_bench.test on stand-in cells.
+   * - R10
+     - The timing crossings had not been rerun after the sae driver was widened. At sf, 1.62 V,
+       -40 C the word line closed 0.58 ps before sae.
+     - moderate
+     - The causal close of R8, then the timing bench rerun at the seven crossings (design notes,
+       Crossing corners).
+     - wordline_after_sense_sf_cold, the timing deck at sf, 1.62 V, -40 C in every sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P3
+     - Write energy would cross 6 pJ once the logic's and the top's wires were in: each femtofarad
+       of bit line costs 0.052 pJ a word, and a thinner column alone still leaves 45 to 50 fF.
+     - serious
+     - The energy is budgeted bottom-up with the logic's routed wires now, the 6 pJ limit is held
+       at every step with a 5.7 pJ goal, and capacitance is taken from the bit line first.
+     - write_energy and the energy.write_pj goal at tt, with the logic's wires.
+   * - P5
+     - CI failed on two cores: signoff started seven 3 GB runs at once, which took each function
+       run past its own 40-minute time-out.
+     - serious
+     - make test runs as many at once as the smaller of the cores and the available memory over
+       3.3 GB. The offset and write_pulse benches were made lean, and .ci/run prints its wall and
+       CPU time.
+     - The CPU time that .ci/run prints (design notes, CPU time).

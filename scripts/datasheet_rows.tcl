@@ -11,7 +11,7 @@ set sources {
     function "extracted column"   access "extracted column"   energy "extracted column"
     offset "extracted column"     write "extracted column"    write_pulse "extracted column"
     hold "extracted column"       leakage "extracted column"  column "extracted column"
-    snm "schematic"               timing "schematic"
+    snm "schematic"               timing "schematic"          timing_cold "schematic"
     model "model"                 logic "RTL in Icarus"       flow "routed logic in OpenSTA"
 }
 set figure_sources {

@@ -90,6 +90,7 @@ let low = supply / 10
 let opened = 0.1e-9
 let reach = 300e-12
 let resolution = 0.125e-3
+let finest = 1e-5
 let knee = 0.02e-3
 let near = 8e-3
 let fault = 0
@@ -230,8 +231,10 @@ foreach state 0 1
     end
 
     * converged, out of range or out of reads
+    * The split is not smooth in the pulse width below a few femtoseconds, where the time steps
+    * shift and it can jump by 0.3 mV, so a bracket of pulse widths that narrow is the answer too.
     if lo_known and hi_known
-      if abs(hi_s - lo_s) le resolution
+      if abs(hi_s - lo_s) le resolution or abs(hi_u - lo_u) lt finest
         let done = 1
       end
     end
@@ -244,6 +247,7 @@ foreach state 0 1
   end
 
   let offset_$state = 500 * (lo_s + hi_s)
+  let bracket_$state = 1000 * abs(hi_s - lo_s)
   let found_$state = done = 1
   if $state = 0
     let first_lo = lo_u
@@ -263,6 +267,8 @@ if found_0 * found_1 * (fault = 0) gt 0.5
   else
     let worse = offset_1
   end
+  let bracket = bracket_0 * (bracket_0 ge bracket_1) + bracket_1 * (bracket_1 gt bracket_0)
+  echo "offset_bracket_mv = $&bracket"
   echo "offset_gap_mv = $&gap"
   echo "offset_mid_mv = $&middle"
   echo "offset_mv = $&worse"

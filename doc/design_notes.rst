@@ -364,6 +364,13 @@ Design failures
        word-line pulses that do not open the cell all give the same split.
      - A read inside the bracket always replaces the end on its side, by control, and the search
        ends when the two splits are within 0.125 mV in either order.
+   * - The offset search ran out of reads in 2 of 30 samples at fs_cold once the narrower cell
+       was merged (offset bench, extracted column, commit 2eccee3).
+     - Near the decision the split at sae jumps by about 0.3 mV when the pulse width changes by
+       a femtosecond, because the time steps shift, so the bracket of splits never came under
+       0.125 mV and the search repeated the same two reads.
+     - The search also ends once the bracket of pulse widths is under 3 fs, and the bench prints
+       the wider of the two final brackets (offset_bracket_mv, at most 0.29 mV at fs_cold).
    * - With a 30 ps step limit the offset moved by up to 0.5 mV against a 5 ps limit (offset
        bench, ss, samples 3 and 9, extracted column, one-off runs).
      - The StrongARM's first phase builds a differential of a few microvolts, which ngspice's

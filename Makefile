@@ -44,7 +44,7 @@ build/layout/column.gds: $(wildcard layout/*.tcl)
 demo: netlists layout
 	@echo "demo: the whole macro in ngspice at tt (1.8 V, 27 C), with the extracted column in all sixteen"
 	@echo "demo: places, writes a checkerboard and its inverse into the sixteen words and reads each back."
-	@echo "demo: one ngspice run of about 11 minutes on one core, with 3.5 GB of memory; it prints nothing until the end."
+	@echo "demo: one ngspice run of 13 to 17 minutes on one core, with 3.5 GB of memory; it prints nothing until the end."
 	signoff sim signoff/sram16x16.toml function --corner tt --out build/demo
 	@echo "demo: the words written and read, in hex"
 	@tclsh scripts/macro_check.tcl words build/demo/spec/function/tt/samples.txt

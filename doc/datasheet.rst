@@ -67,9 +67,15 @@ state is idle after reset.
 
 The access is timed inside the macro from the registered clock edge. The precharge turns off, the
 word line opens, and in a read sense enable fires a fixed delay later, so the read access time does
-not depend on the clock's duty cycle. In a write the word line stays open longer and the write
-drivers hold one bit line of each column low. The access is over, and the bit lines are precharged
-again, well inside the 10 ns cycle.
+not depend on the clock's duty cycle. The read word line closes once sae has risen. In a write
+the word line stays open longer and the write drivers hold one bit line of each column low. The
+access is over, and the bit lines are precharged again, well inside the 10 ns cycle.
+
+While a write holds a bit line low, the fifteen other cells of the column have no pull-down tail
+on that side, and the low node of each floats. The driven bit line stays under vdd/2 for at most
+3.03 ns at ss, 2.14 ns at fs_cold and 1.85 ns at tt (access bench, far column, extracted column).
+The floating node drifts by about a millivolt in that time, and the stretch row hold_low_bitline
+holds the fifteen cells through a bit line held low for 10 ns at ff.
 
 Timing
 ------
@@ -123,7 +129,9 @@ A write of word A1 followed by a read of word A2::
 t_su and t_h are the bounds that the interface logic is timed to in the OpenROAD flow (inputs
 arriving up to 7 ns after the edge that precedes them, and changing right at the edge that takes
 them, at the slow and fast corners with a 5% derate). t_acc is the specification's limit. The
-figures reached at each corner are in the table below.
+figures reached at each corner are in the table below, measured with each dout loaded by the D
+input of a kit flip-flop (sky130_fd_sc_hd__dfxtp_1) and 10 fF of wire. A heavier load adds its
+own delay to t_acc.
 
 Operating conditions
 --------------------
@@ -161,9 +169,26 @@ drawn column as its flat capacitance extraction, and the row decoder, timing gen
 interface logic as schematics of kit cells. "schematic" means the blocks alone as schematics,
 "model" the real-number model with the parameters that the model bench measured at that corner, and
 the logic rows come from Icarus (RTL and model) and from OpenROAD and OpenSTA on the routed logic.
-Every figure comes from the sign-off run of commit a48125c (`make signoff`, 2026-12-25).
+Every figure comes from the clean-clone CI run of commit f01bcac (`.ci/run`, 2026-12-26), whose
+sign-off tables equal those of the run before it on commit a4ada71.
 
 .. include:: rows.rst
+
+Write energy is also held to a project goal of 5.7 pJ at tt, 5% under the specification's limit:
+5.6662 pJ for the mean of 32 seeded random words, and 5.8946 pJ for the costliest word (energy
+bench, extracted column, routed logic with its extracted wiring, same run). A read of a random word
+takes 9.84 pJ at tt (same bench, four reads), most of it in the sixteen sense amplifiers, the sae
+line and a bit-line swing that keeps growing until the word line closes after sae.
+
+Write margins
+-------------
+
+write_flip and write_pulse_ratio are judged on the worst of 30 mismatch samples, which is about
+2 sigma. The 256 cells of the macro need about 4.5 sigma, so the table gives the mean, the sigma
+and the figure 4.5 sigma toward the limit. Every figure stays inside its limit: a flip of at most
+0.41 ns against 1 ns, and a word-line width at least 2.86 times the flip against 2.
+
+.. include:: write_stats.rst
 
 Read access against the model
 -----------------------------
@@ -173,21 +198,25 @@ It holds the interface logic as RTL, and times the word line, the bit lines, sen
 from parameters measured at one corner (model/params/ holds the typical ones; the model bench
 writes a file for each corner). Simulate it with ``+params=FILE``. The model bench checks it at
 every corner against a transistor read of its own, of rows and random words that none of the
-parameter runs uses, on read access, bit-line split and write energy. The figures and the plot
-below come from the sign-off run of commit a48125c, whose model bench still compared the model
-with the read its sense delays came from: the two agreed within 0.6%, and the model read in
-3.024 ns at ss against the 5 ns limit. The design notes give the independent comparison.
+parameter runs uses, on read access, bit-line split and write energy. In the CI run of commit
+f01bcac the model's read time agreed with that read within 2.2%, its split within 6.4% and its
+write energy within 7.5% at every corner, and the model read in 3.084 ns at ss against the 5 ns
+limit.
 
 .. image:: plots/model_access.png
 
 Read access at each corner from the model and from the model bench's transistor read (model bench,
-extracted column).
+extracted column). The plot was made on commit a48125c, before the model computed its read from
+the split, when it was compared with the read that its sense delays came from.
 
 Curves
 ------
 
-`make plots` remakes every plot on the current circuits; these were made on commit a48125c. The
-read, write and offset plots come from the extracted column, the butterfly from the schematic cell.
+`make plots` remakes every plot on the current circuits; these were made on commit a48125c, before
+the cell's pull-downs and tails were narrowed to 0.5 um and before the read word line was closed by
+sae, so the read plot shows the word line falling just after sae rather than about 0.44 ns after it
+at tt. The read, write and offset plots come from the extracted column, the butterfly from the
+schematic cell. The offset plot predates the offset bench with floating bit lines.
 
 .. image:: plots/read.png
 

@@ -364,6 +364,12 @@ Design failures
        word-line pulses that do not open the cell all give the same split.
      - A read inside the bracket always replaces the end on its side, by control, and the search
        ends when the two splits are within 0.125 mV in either order.
+   * - The first clean-clone CI run of this work (commit a4ada71) met every row and caught every
+       planted fault, but ended SIGNOFF FAIL on the write-energy goal.
+     - The goal named the bench's figure (energy.write_pj), and signoff judges goals on the
+       figures of the run's rows, where it is spec.write_energy. signoff sim, used while
+       designing, does not judge goals, so nothing showed it earlier.
+     - The goal names spec.write_energy, the same figure at tt.
    * - The offset search ran out of reads in 2 of 30 samples at fs_cold once the narrower cell
        was merged (offset bench, extracted column, commit 2eccee3).
      - Near the decision the split at sae jumps by about 0.3 mV when the pulse width changes by
@@ -740,13 +746,14 @@ least margin at tt.
 Sign-off run
 ------------
 
-The figures of the README and the datasheet come from `make signoff` on commit a48125c,
-2026-12-25, on 8 cores: `signoff run signoff/column.toml -j 7` (SIGNOFF PASS, under a minute) and
-`signoff run signoff/sram16x16.toml -j 7` (SIGNOFF PASS), 38.3 min of wall time in all. The second
-spent 31.4 min on the rows (215 CPU-minutes) and 6.6 min on the planted faults. Every row was met,
-signoff/pending is empty, and all four planted faults were caught: the decoder fault by
-no_stray_row, the timing-generator fault by model_read, the logic fault by logic_reset and the
-layout fault by LVS.
+The figures of the README and the datasheet come from the clean-clone CI run of commit f01bcac,
+2026-12-26, on 8 cores (`.ci/run` in a fresh clone with shared/ beside it and an empty HOME). It
+ran `signoff run signoff/column.toml -j 7` and `signoff run signoff/sram16x16.toml -j 7`, both
+SIGNOFF PASS. Every row was met, signoff/pending is empty, write energy met its 5.7 pJ goal, and
+all four planted faults were caught: the decoder fault by no_stray_row, the timing-generator fault
+by model_read (5.667 ns at ss), the logic fault by logic_reset and the layout fault by LVS. The run
+before it, on commit a4ada71, gave the same sign-off tables but stopped on the goal, whose figure
+was named after the bench rather than the row (see Design failures).
 
 Schematic against extracted
 ---------------------------
@@ -991,6 +998,65 @@ side: the word line opens at the later of the logic run's two decoder delays, an
 smaller of the column run's two reads. The same bench on a copy with the planted
 timing-generator fault (below) read 5.603 ns in the model and 5.606 ns on the transistors at ss.
 
+On the merged circuits (0.5 um pull-downs and tails, read word line closed by sae) the clean-clone
+CI run of commit f01bcac gave these figures, model against the independent read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model read (ns)
+     - Transistor read (ns)
+     - Read error (%)
+     - Split error (%)
+     - Write energy error (%)
+     - C_bl (fF)
+     - I_read (uA)
+   * - tt
+     - 1.919
+     - 1.914
+     - 1.65
+     - 5.32
+     - 7.02
+     - 52.1
+     - 57.3
+   * - ss
+     - 3.084
+     - 3.071
+     - 1.67
+     - 3.82
+     - 7.50
+     - 52.1
+     - 41.4
+   * - ff
+     - 1.497
+     - 1.495
+     - 1.65
+     - 6.42
+     - 6.79
+     - 52.2
+     - 72.1
+   * - sf_hot
+     - 2.322
+     - 2.316
+     - 1.31
+     - 5.72
+     - 7.11
+     - 51.6
+     - 44.4
+   * - fs_cold
+     - 2.346
+     - 2.335
+     - 2.18
+     - 4.07
+     - 7.03
+     - 52.6
+     - 41.8
+
+The rows model_split_agreement and model_energy_agreement hold the split and the write energy
+within 15% as well, because the sense delay grows only with the log of the split: a factor of 2 in
+C_bl moves the typical read by about 10 ps, which model_agreement alone would not see.
+
 Interface logic
 ---------------
 
@@ -1192,6 +1258,74 @@ The new offset bench takes 30% of the old one's time at tt, and the new write_pu
 14% at tt and ss. Scaled from the sign-off run's 43 and 55 min, that is about 13 to 18 min for the
 offset bench and about 8 to 9 min for write_pulse over their 150 runs each. fs_cold costs both
 benches most: the offset bench's reads take longer to decide there and it needs 14.8 reads a run.
+
+
+The clean-clone CI run of commit f01bcac (`.ci/run`, 8 cores at 2 GHz, seven runs at once) timed
+every run of the new benches together. The table reads each run's time off its files, which is
+its CPU time, since every ngspice run has one thread. The model bench's times are those of its
+folder at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each run
+     - In all
+     - Same bench, sign-off run of a48125c
+   * - function, extracted column
+     - 5
+     - 17.4 to 33.4 min
+     - 117.8 min
+     - 69 min
+   * - access
+     - 5
+     - 5.1 to 17.3 min
+     - 52.3 min
+     - 20 min
+   * - energy (32 writes and 4 reads)
+     - 1
+     - 12.7 min
+     - 12.7 min
+     - 3.4 min (8 writes)
+   * - offset (floating bit lines)
+     - 150
+     - 6 to 32 s
+     - 31.9 min
+     - 43 min
+   * - write_pulse (lean deck)
+     - 150
+     - 4 to 13 s
+     - 16.2 min
+     - 55 min
+   * - model
+     - 5
+     - 3.7 to 3.9 min
+     - 18.9 min
+     - 11.7 min
+   * - timing and timing_cold
+     - 6
+     - 2.3 to 4.0 min
+     - 19.1 min
+     - 6.1 min
+   * - snm, write, hold, leakage, logic, flow
+     - 364
+     - under 1.1 min
+     - about 11 min
+     - 5.9 min
+
+The planted faults took 9.5 minutes of wall time after the rows, most of it the model bench and
+the timing bench rerun at five corners each. The whole CI spent 312.6 CPU-minutes and 53 minutes
+of wall time. That is over the 160 CPU-minutes and 30 minutes that the project aims at. The
+function runs are the specification's and alone took 117.8 minutes. The same runs took 69 minutes
+in the sign-off run of a48125c, so this machine ran them 1.7 times slower, and the timing runs
+about 2.5 times slower. At the speed of that run the whole CI would take about 185 CPU-minutes,
+still over the aim. The new offset and write_pulse decks took 48 CPU-minutes here, where the old
+decks, at the times a run measured beside them on this machine (25.8 s and about 34 s), would have
+taken about 150. The 32-word energy bench and the timing_cold bench added about 13 CPU-minutes.
+The budget stays open in signoff/pending. The largest items left are the access bench (whole
+macro at a 50 ps step, 10 minutes a run) and the two faults that rerun the model and timing
+benches at five corners.
 
 Crossing corners
 ----------------

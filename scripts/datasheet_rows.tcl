@@ -16,6 +16,8 @@ set sources {
 }
 set figure_sources {
     model.access_error_pct "model against extracted column"
+    model.split_error_pct "model against extracted column"
+    model.energy_error_pct "model against extracted column"
     logic.failures "RTL and model in Icarus"
     flow.violations "routed logic in OpenROAD"
 }

@@ -5,6 +5,7 @@
 
 set tool sample_stats
 source [file join [file dirname [info script]] items.tcl]
+package require csv
 
 # 256 bits need about 4.5 sigma for one failure in a thousand macros
 set sigmas 4.5
@@ -15,7 +16,7 @@ proc samples {file row} {
     set units {}
     foreach line [lrange [read_lines $file "values file"] 1 end] {
         if {$line eq ""} continue
-        set fields [split $line ,]
+        set fields [csv::split $line]
         if {[llength $fields] != 5} { fail "garbled line '$line'" }
         lassign $fields name where value unit
         if {$name ne $row} continue
@@ -56,8 +57,8 @@ foreach request $requests {
     foreach corner [lsort [dict keys $values]] {
         lassign [statistics [dict get $values $corner] $side] count mean sigma figure worst
         lappend lines "   * - $row" "     - $corner" "     - $count" \
-            "     - [format %.4g $mean] $unit" "     - [format %.3g $sigma] $unit" \
-            "     - [format %.4g $figure] $unit" "     - [format %.4g $worst] $unit"
+            "     - [string trim "[format %.4g $mean] $unit"]" "     - [string trim "[format %.3g $sigma] $unit"]" \
+            "     - [string trim "[format %.4g $figure] $unit"]" "     - [string trim "[format %.4g $worst] $unit"]"
     }
 }
 set handle [open $out w]

@@ -15,6 +15,7 @@ proc values_file {} {
         }
     }
     lappend lines "write_flip,ss,0.6,ns,schematic" "read_access,ss,3.0,ns,extracted"
+    lappend lines {read_snm,"tt vdd=1.62, 3sigma of 30 samples",207.2,mV,schematic}
     return [makeFile [join $lines \n] values.csv]
 }
 

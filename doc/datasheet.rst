@@ -73,7 +73,8 @@ access is over, and the bit lines are precharged again, well inside the 10 ns cy
 
 While a write holds a bit line low, the fifteen other cells of the column have no pull-down tail
 on that side, and the low node of each floats. The driven bit line stays under vdd/2 for at most
-3.03 ns at ss, 2.14 ns at fs_cold and 1.85 ns at tt (access bench, far column, extracted column).
+3.03 ns at ss, 2.14 ns at fs_cold and 1.85 ns at tt (access bench, far column, extracted column,
+clean-clone CI run of commit f01bcac).
 The floating node drifts by about a millivolt in that time, and the stretch row hold_low_bitline
 holds the fifteen cells through a bit line held low for 10 ns at ff.
 
@@ -185,8 +186,10 @@ Write margins
 
 write_flip and write_pulse_ratio are judged on the worst of 30 mismatch samples, which is about
 2 sigma. The 256 cells of the macro need about 4.5 sigma, so the table gives the mean, the sigma
-and the figure 4.5 sigma toward the limit. Every figure stays inside its limit: a flip of at most
-0.41 ns against 1 ns, and a word-line width at least 2.86 times the flip against 2.
+and the figure 4.5 sigma toward the limit, from the 30 samples a corner of the clean-clone CI run of
+commit f01bcac (write and write_pulse benches, extracted column). Every figure stays inside its
+limit: a flip of at most 0.41 ns against 1 ns, and a word-line width at least 2.86 times the flip
+against 2.
 
 .. include:: write_stats.rst
 

@@ -364,6 +364,17 @@ Design failures
        word-line pulses that do not open the cell all give the same split.
      - A read inside the bracket always replaces the end on its side, by control, and the search
        ends when the two splits are within 0.125 mV in either order.
+   * - The model bench stopped on its logic deck once the read word line was closed by sae
+       (`make model-params`, tt, commit 46cbb6b): unknown subcircuit sky130_fd_sc_hd__buf_1.
+     - The decks drive the macro's inputs through buf_1, which had come in with the timing
+       generator's two read-off buffers. With those gone, no cell of the netlist brought it.
+     - The bench copies buf_1 from the kit beside clkbuf_4 for its own decks.
+   * - A 0.2 ns step limit in the access bench, tried to save CPU, moved read_access at ss from
+       2.970 to 3.352 ns and saved no time (10.3 min of CPU either way; access bench, ss,
+       extracted column, commit d19e1b5 and a one-off change of it).
+     - The time goes into the many short steps on the edges, which the limit does not touch, and
+       the coarse points between edges misplace the crossings.
+     - The access bench keeps its 50 ps limit.
    * - The first clean-clone CI run of this work (commit a4ada71) met every row and caught every
        planted fault, but ended SIGNOFF FAIL on the write-energy goal.
      - The goal named the bench's figure (energy.write_pj), and signoff judges goals on the

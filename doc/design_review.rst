@@ -232,8 +232,9 @@ stands are in the second table.
      - Fix
      - Covered by
    * - R5
-     - write_energy was met by 25 fJ (5.9755 pJ against 6 pJ, eight words at tt) with the routed
-       logic's wires left out, and the model's own parameters gave 6.40 pJ.
+     - write_energy was met by 25 fJ (5.9755 pJ against 6 pJ, eight words at tt, extracted column,
+       sign-off run of a48125c) with the routed logic's wires left out, and the model's own
+       typical parameters gave 6.40 pJ.
      - serious
      - The routed logic's netlist carries the flow's extracted wiring (ground and coupling
        capacitance from its SPEF). The energy bench writes 32 seeded random words and prints each
@@ -266,7 +267,8 @@ stands are in the second table.
      - Not covered yet: the dense array is the next step of the drawn macro, with the cell,
        column and array areas as goals.
    * - R8
-     - wordline_after_sense (24 ps at ff) and bitline_before_wordline raced two unrelated paths,
+     - wordline_after_sense (24 ps at ff, timing bench, schematic, sign-off run of a48125c) and
+       bitline_before_wordline raced two unrelated paths,
        and both were measured only on the timing bench's schematic slice with lighter bit lines.
      - moderate
      - The read word line is closed by a gate on sae itself, so it falls after sae by
@@ -287,7 +289,7 @@ stands are in the second table.
        every corner, extracted; tests/offset_bench.test on stand-in cells.
    * - R10
      - The timing crossings had not been rerun after the sae driver was widened. At sf, 1.62 V,
-       -40 C the word line closed 0.58 ps before sae.
+       -40 C the word line closed 0.58 ps before sae (timing bench, schematic, commit 4224a36).
      - moderate
      - The causal close of R8, then the timing bench rerun at the seven crossings (design notes,
        Crossing corners).

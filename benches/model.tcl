@@ -11,6 +11,22 @@ proc setting {name} {
     return $::env($name)
 }
 
+# kit cells named in the model decks and in this script, less those that the netlist defines
+proc missing_kit_cells {netlist} {
+    global root
+    set used {}
+    foreach file [concat [glob -directory [file join $root benches] model_*.sp] [list [file join $root benches model.tcl]]] {
+        set handle [open $file]
+        lappend used {*}[regexp -all -inline {sky130_fd_sc_hd__[a-z0-9_]+} [read $handle]]
+        close $handle
+    }
+    set handle [open $netlist]
+    set defined [regexp -all -inline -line {^\.subckt\s+sky130_fd_sc_hd__[a-z0-9_]+} [read $handle]]
+    close $handle
+    set defined [lmap line $defined {lindex $line 1}]
+    return [lmap name [lsort -unique $used] {expr {$name in $defined ? [continue] : $name}}]
+}
+
 # the kit cells that the decks use beyond those of the netlist
 proc kit_cells {file names} {
     set library [file join [setting PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
@@ -264,7 +280,7 @@ proc main {} {
     set out [open .spiceinit w]
     puts $out "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $out
-    kit_cells kit.spice {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__buf_1}
+    kit_cells kit.spice [missing_kit_cells [setting SIGNOFF_NETLIST]]
 
     # drawn control-line and word-line wiring of one column, for the load columns
     set wires [model::wire_caps [setting SIGNOFF_NETLIST] column {sae pre_n wen wl5}]

@@ -368,7 +368,9 @@ Design failures
        (`make model-params`, tt, commit 46cbb6b): unknown subcircuit sky130_fd_sc_hd__buf_1.
      - The decks drive the macro's inputs through buf_1, which had come in with the timing
        generator's two read-off buffers. With those gone, no cell of the netlist brought it.
-     - The bench copies buf_1 from the kit beside clkbuf_4 for its own decks.
+     - The bench reads the kit cells that its decks and its own script name, and copies from the
+       kit every one that the netlist does not define, so a cell leaving a block can no longer
+       leave a deck without it.
    * - A 0.2 ns step limit in the access bench, tried to save CPU, moved read_access at ss from
        2.970 to 3.352 ns and saved no time (10.3 min of CPU either way; access bench, ss,
        extracted column, commit d19e1b5 and a one-off change of it).

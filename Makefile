@@ -2,9 +2,9 @@
 
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := spice/sram16x16.sp benches/function.sp benches/access.sp benches/energy.sp
+GENERATED := spice/sram16x16.sp benches/function.sp benches/access.sp benches/energy.sp benches/energy_split.sp
 
-.PHONY: all netlists flow model-params layout demo test unit signoff plots clean crossings bitline pins
+.PHONY: all netlists flow model-params layout demo test unit signoff plots clean crossings bitline pins energy-split
 
 all: netlists layout
 
@@ -25,7 +25,7 @@ model-params: netlists layout
 spice/sram16x16.sp: scripts/top_netlist.tcl
 	tclsh scripts/top_netlist.tcl $@
 
-benches/function.sp benches/access.sp benches/energy.sp &: scripts/macro_benches.tcl
+benches/function.sp benches/access.sp benches/energy.sp benches/energy_split.sp &: scripts/macro_benches.tcl spice/sram16x16.sp
 	tclsh scripts/macro_benches.tcl benches
 
 # the column, drawn by its script; Magic writes the .mag cells and the GDS under build/layout
@@ -106,3 +106,7 @@ bitline: layout
 # input pin capacitance at tt, outside CI
 pins:
 	signoff sim signoff/sram16x16.toml pins --corner tt --out build/pins
+
+# write and read energy of each block's supply at tt, outside CI
+energy-split: netlists layout
+	signoff sim signoff/sram16x16.toml energy_split --corner tt --out build/energy-split

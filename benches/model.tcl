@@ -11,23 +11,34 @@ proc setting {name} {
     return $::env($name)
 }
 
-# kit cells named in the model decks and in this script, less those that the netlist defines
-proc missing_kit_cells {netlist} {
+# kit cells named in the model decks, in this script and in the blocks that the decks include
+proc used_kit_cells {} {
     global root
     set used {}
-    foreach file [concat [glob -directory [file join $root benches] model_*.sp] [list [file join $root benches model.tcl]]] {
+    set files [concat [glob -directory [file join $root benches] model_*.sp] \
+        [list [file join $root benches model.tcl] [file join $root spice timing_gen.sp] [file join $root spice sram16x16_ctrl.sp]]]
+    foreach file $files {
         set handle [open $file]
         lappend used {*}[regexp -all -inline {sky130_fd_sc_hd__[a-z0-9_]+} [read $handle]]
         close $handle
     }
+    return [lsort -unique $used]
+}
+
+# Every kit cell must come from the netlist, as the extraction of its layout; a plain copy from the
+# kit's netlists would switch too fast and too cheaply.
+proc check_kit_cells {netlist} {
     set handle [open $netlist]
     set defined [regexp -all -inline -line {^\.subckt\s+sky130_fd_sc_hd__[a-z0-9_]+} [read $handle]]
     close $handle
     set defined [lmap line $defined {lindex $line 1}]
-    return [lmap name [lsort -unique $used] {expr {$name in $defined ? [continue] : $name}}]
+    set missing [lmap name [used_kit_cells] {expr {$name in $defined ? [continue] : $name}}]
+    if {[llength $missing]} {
+        error "the netlist lacks the kit cells [join $missing {, }]: list them in the model bench's cell"
+    }
 }
 
-# the kit cells that the decks use beyond those of the netlist
+# plain copies of the kit cells, from the kit's netlists
 proc kit_cells {file names} {
     set library [file join [setting PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     if {![file readable $library]} {
@@ -59,8 +70,12 @@ proc compose {name} {
     set out [open $deck w]
     puts $out [lindex $lines 0]
     puts $out ".include [setting SIGNOFF_HEADER]"
+    if {$name ne "read"} {
+        puts $out ".include kit_plain.spice"
+    }
     puts $out ".include [setting SIGNOFF_NETLIST]"
-    puts $out ".include kit.spice"
+    puts $out ".include [file join $root spice timing_gen.sp]"
+    puts $out ".include [file join $root spice sram16x16_ctrl.sp]"
     puts $out ".include wires.spice"
     puts $out ".include [file join $root benches model_loads.sp]"
     puts $out [join [lrange $lines 1 end] \n]
@@ -280,7 +295,8 @@ proc main {} {
     set out [open .spiceinit w]
     puts $out "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $out
-    kit_cells kit.spice [missing_kit_cells [setting SIGNOFF_NETLIST]]
+    check_kit_cells [setting SIGNOFF_NETLIST]
+    kit_cells kit_plain.spice [used_kit_cells]
 
     # drawn control-line and word-line wiring of one column, for the load columns
     set wires [model::wire_caps [setting SIGNOFF_NETLIST] column {sae pre_n wen wl5}]

@@ -1,5 +1,7 @@
 pins bench: input capacitance of each macro pin, from the charge of a full swing
 
+.include $ROOT/spice/sram16x16_ctrl.sp
+
 * The pins reach the interface logic alone, so the bench holds that block with its extracted wiring.
 * Every pin swings once each way on its own through 500 Ohm with 100 ps edges, clk held low, ce low
 * and rst_n high, so no register output moves. clk swings last with ce low, so clk_g stays low.

@@ -1,5 +1,7 @@
 timing_gen bench: one access per clk_g edge, start-up and phase timing
 
+.include $ROOT/spice/timing_gen.sp
+
 .param clr0=1 ck1=1 latch0=1 chain0=0
 .csparam vdd_c={vdd}
 

@@ -1,5 +1,7 @@
 * Macro write pulse against the flip time of a cell, one write cycle with both directions
 
+.include $ROOT/spice/timing_gen.sp
+
 * supply
 Vdd vdd 0 {vdd}
 Vss vss 0 0

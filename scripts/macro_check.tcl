@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Figures of the whole-macro benches from the samples.txt that their decks write.
-# Usage: tclsh scripts/macro_check.tcl function|access|energy|words [SAMPLES]
+# Usage: tclsh scripts/macro_check.tcl function|access|energy|energy_split|words [SAMPLES]
 # SAMPLES defaults to $SIGNOFF_DIR/samples.txt. Any missing or garbled line is an error (exit 1).
 
 set tool macro_check
@@ -340,6 +340,38 @@ proc check_energy {samples} {
     puts "read_errors = $read_errors"
 }
 
+# The energy bench's figures, and the mean energy of each block's supply in writes and in reads
+# (write_logic_pj, read_columns_pj), in the block order of the deck
+proc check_blocks {samples} {
+    set blocks {logic timing decoder columns}
+    check_energy $samples
+    set supply [supply $samples]
+    set totals [dict create write [dict create] read [dict create]]
+    set counts [dict create]
+    foreach words [lines_of $samples block] {
+        if {[llength $words] != [expr {2 + [llength $blocks]}]} { fail "block line '$words'" }
+        set op [lindex $words 1]
+        if {$op ni {write read}} { fail "block energy of a '$op' cycle" }
+        dict incr counts $op
+        foreach block $blocks charge [lrange $words 2 end] {
+            set joules [expr {-$supply * [number $charge "charge of $block"]}]
+            set sum [expr {[dict exists $totals $op $block] ? [dict get $totals $op $block] : 0.0}]
+            dict set totals $op $block [expr {$sum + $joules}]
+        }
+    }
+    set energies [dict create]
+    foreach words [lines_of $samples energy] { dict lappend energies [lindex $words 1] [lindex $words 2] }
+    foreach op {write read} {
+        if {![dict exists $counts $op]} { fail "no block energy of a $op" }
+        if {[dict get $counts $op] != [llength [dict get $energies $op]]} {
+            fail "[dict get $counts $op] block lines for [llength [dict get $energies $op]] ${op}s"
+        }
+        foreach block $blocks {
+            puts [format "%s_%s_pj = %.4f" $op $block [expr {[dict get $totals $op $block] / [dict get $counts $op] * 1e12}]]
+        }
+    }
+}
+
 lassign $argv bench file
 if {$file eq ""} {
     if {![info exists ::env(SIGNOFF_DIR)]} {
@@ -351,6 +383,7 @@ switch -- $bench {
     function { check_function [read_samples $file] }
     access   { check_access [read_samples $file] }
     energy   { check_energy [read_samples $file] }
+    energy_split { check_blocks [read_samples $file] }
     words    { print_words [read_samples $file] }
-    default  { fail "usage: macro_check.tcl function|access|energy|words \[SAMPLES\]" }
+    default  { fail "usage: macro_check.tcl function|access|energy|energy_split|words \[SAMPLES\]" }
 }

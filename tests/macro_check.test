@@ -287,4 +287,34 @@ test energy-unknown-op {an energy of a cycle that is neither a write nor a read 
     set status
 } -result 1
 
+# energy by block: the energy samples above with the charge of each block's supply in each cycle
+proc block_samples {} {
+    set lines [list [energy_samples 1e-12 3e-12]]
+    lappend lines "block 2 write -1e-13 -2e-13 -3e-13 -4e-13" "block 3 write -3e-13 -2e-13 -5e-13 -8e-13" \
+        "block 4 read -1e-13 -3e-13 0 -1e-12" "block 5 read -2e-13 -3e-13 -1e-13 -2e-12"
+    return [join $lines \n]
+}
+
+test energy-split-known {mean energy of each block's supply, writes and reads apart} -body {
+    lassign [run_check energy_split [block_samples]] status output
+    list $status [lmap name {write_logic_pj write_timing_pj write_decoder_pj write_columns_pj
+        read_logic_pj read_timing_pj read_decoder_pj read_columns_pj write_pj} {figure $output $name}]
+} -result {0 {0.3600 0.3600 0.7200 1.0800 0.2700 0.5400 0.0900 2.7000 2.0000}}
+
+test energy-split-garbled {a garbled block charge fails} -body {
+    lassign [run_check energy_split [string map {"-5e-13" "-5e-1x"} [block_samples]]] status output
+    set status
+} -result 1
+
+test energy-split-missing {a write without its block line fails} -body {
+    set text [join [lsearch -all -inline -not -glob [split [block_samples] \n] "block 3 *"] \n]
+    lassign [run_check energy_split $text] status output
+    list $status [string match "*1 block lines for 2 writes*" $output]
+} -result {1 1}
+
+test energy-split-short {a block line with a block missing fails} -body {
+    lassign [run_check energy_split [string map {"block 4 read -1e-13 -3e-13 0" "block 4 read -1e-13 -3e-13"} [block_samples]]] status output
+    set status
+} -result 1
+
 cleanupTests

@@ -4,7 +4,8 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set deck [file normalize [file join [file dirname [info script]] .. benches timing_gen.sp]]
+set root [file normalize [file join [file dirname [info script]] ..]]
+set deck [file join $root benches timing_gen.sp]
 set script [file normalize [file join [file dirname [info script]] .. scripts timing_check.tcl]]
 set edges {15 25 35 45 55 65 75 115}
 # row registered at each edge
@@ -105,6 +106,7 @@ proc run_bench {access} {
     close $handle
     set here [pwd]
     cd $dir
+    set ::env(ROOT) $::root
     catch {exec ngspice -b run.sp > run.log 2>@1}
     set status [catch {exec tclsh $::script run.log 2>@1} output]
     cd $here

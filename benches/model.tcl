@@ -38,27 +38,6 @@ proc check_kit_cells {netlist} {
     }
 }
 
-# plain copies of the kit cells, from the kit's netlists
-proc kit_cells {file names} {
-    set library [file join [setting PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    if {![file readable $library]} {
-        error "no kit cell library $library"
-    }
-    set handle [open $library]
-    set lines [split [read $handle] \n]
-    close $handle
-    set out [open $file w]
-    foreach name $names {
-        set first [lsearch -regexp $lines "^\\.subckt $name "]
-        set last [lsearch -start $first -regexp $lines {^\.ends}]
-        if {$first < 0 || $last < 0} {
-            error "no $name in $library"
-        }
-        puts $out [join [lrange $lines $first $last] \n]
-    }
-    close $out
-}
-
 # the deck benches/model_NAME.sp with the corner's header and the netlist after its title line
 proc compose {name} {
     global root
@@ -70,9 +49,6 @@ proc compose {name} {
     set out [open $deck w]
     puts $out [lindex $lines 0]
     puts $out ".include [setting SIGNOFF_HEADER]"
-    if {$name ne "read"} {
-        puts $out ".include kit_plain.spice"
-    }
     puts $out ".include [setting SIGNOFF_NETLIST]"
     puts $out ".include [file join $root spice timing_gen.sp]"
     puts $out ".include [file join $root spice sram16x16_ctrl.sp]"
@@ -296,7 +272,6 @@ proc main {} {
     puts $out "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $out
     check_kit_cells [setting SIGNOFF_NETLIST]
-    kit_cells kit_plain.spice [used_kit_cells]
 
     # drawn control-line and word-line wiring of one column, for the load columns
     set wires [model::wire_caps [setting SIGNOFF_NETLIST] column {sae pre_n wen wl5}]

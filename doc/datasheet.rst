@@ -175,6 +175,8 @@ sign-off tables equal those of the run before it on commit a4ada71.
 
 .. include:: rows.rst
 
+standby_leakage is the sixteen columns alone (cells, precharge, write drivers and sense amplifiers); the row decoder, timing generator and interface logic are not in it.
+
 Write energy is also held to a project goal of 5.7 pJ at tt, 5% under the specification's limit:
 5.6662 pJ for the mean of 32 seeded random words, and 5.8946 pJ for the costliest word (energy
 bench, extracted column, routed logic with its extracted wiring, same run). A read of a random word

@@ -294,6 +294,13 @@ stands are in the second table.
      - The causal close of R8, then the timing bench rerun at the seven crossings (design notes,
        Crossing corners).
      - wordline_after_sense_sf_cold, the timing deck at sf, 1.62 V, -40 C in every sign-off run.
+   * - R11
+     - The rows table named standby_leakage's source "extracted column", the whole circuit, while
+       the leakage bench holds the sixteen columns alone.
+     - minor
+     - The source reads "array of 16 extracted columns", and the datasheet says what the row
+       leaves out.
+     - tests/datasheet_rows.test
 
 .. list-table::
    :header-rows: 1

@@ -10,7 +10,7 @@ source [file join [file dirname [info script]] items.tcl]
 set sources {
     function "extracted column"   access "extracted column"   energy "extracted column"
     offset "extracted column"     write "extracted column"    write_pulse "extracted column"
-    hold "extracted column"       leakage "extracted column"  column "extracted column"
+    hold "extracted column"       leakage "array of 16 extracted columns"  column "extracted column"
     snm "schematic"               timing "schematic"          timing_cold "schematic"
     model "model"                 logic "RTL in Icarus"       flow "routed logic in OpenSTA"
 }

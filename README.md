@@ -59,7 +59,7 @@ is a schematic, which includes the kit's cells in every bench here.
 | flow_setup_slack | at least 0 ns | 0.1531 ns | ss_n40C_1v60 and ff_100C_1v95 Liberty | routed logic in OpenSTA | met |
 | flow_hold_slack | at least 0 ns | 0.1039 ns | ss_n40C_1v60 and ff_100C_1v95 Liberty | routed logic in OpenSTA | met |
 | hold_low_bitline | at most 0 cells | 0 cells | ff | extracted column | met (stretch) |
-| standby_leakage | at most 2 uA | 0.066793 uA | ff | extracted column | met (stretch) |
+| standby_leakage | at most 2 uA | 0.066793 uA | ff | array of 16 extracted columns | met (stretch) |
 | address_margin | at least 0.2 ns | 0.4429 ns | ff | extracted column | met |
 | data_margin | at least 0.2 ns | 0.3731 ns | ff | extracted column | met |
 | write_pulse_ratio | at least 2 | 3.2064 | tt sample 5 | extracted column | met |

@@ -1,6 +1,7 @@
 * offset: sense amplifier input offset on one column, bit lines floating
 
 .include $ROOT/spice/column.sp
+.include $ROOT/spice/timing_gen.sp
 
 .param qinit = 0
 .param tedge = 80p
@@ -34,8 +35,8 @@ Cwl1 wl1 vss 40f
 Vread read_in 0 PWL(0 0 0.3n 0 {0.3n + tedge} {vdd})
 Rread read_in read_s 500
 Xsense read_s vss vss bench bench t_sense sky130_fd_sc_hd__buf_2
-Xwrite t_sense vss vss vdd vdd t_write sky130_fd_sc_hd__clkdlybuf4s50_1
-Xrelease t_write vss vss vdd vdd t_release sky130_fd_sc_hd__clkdlybuf4s50_1
+Xwrite t_sense t_write vdd vss delay_stage l_slow=0.64
+Xrelease t_write t_release vdd vss delay_stage l_slow=0.66
 Xrelease_n t_release vss vss vdd vdd t_release_n sky130_fd_sc_hd__inv_1
 Xsae_g t_sense vdd t_release_n vss vss vdd vdd sae_n sky130_fd_sc_hd__nand3_1
 Xs1p sae_a sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

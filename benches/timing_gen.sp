@@ -156,17 +156,17 @@ Xl15 wl15 vdd wl_load
 * the access latch starts set and the chain after it clear (the third run swaps them),
 * the clock gate open, the registers holding row 5 and a write
 .ic v(xtg.rep_b)={(1-chain0)*vdd} v(xtg.rep)={chain0*vdd} v(xtg.t_open)={chain0*vdd}
-.ic v(xtg.t_read)={chain0*vdd} v(xtg.t_sense)={chain0*vdd} v(xtg.t_write)={chain0*vdd}
+.ic v(xtg.t_sense)={chain0*vdd} v(xtg.t_write)={chain0*vdd}
 .ic v(xtg.t_release)={chain0*vdd} v(xtg.end)={chain0*vdd} v(pre_n)={chain0*vdd}
-.ic v(xtg.go)={latch0*vdd} v(xtg.xreg.a_1108_47#)={latch0*vdd} v(xtg.xreg.a_1283_21#)={(1-latch0)*vdd}
-.ic v(xtg.xreg.a_543_47#)=0 v(xtg.xreg.a_761_289#)={vdd}
-.ic v(xcg.a_476_413#)=0 v(xcg.a_642_307#)={vdd}
-.ic v(addr0)={vdd} v(xra0.a_891_413#)={vdd} v(xra0.a_1059_315#)=0
-.ic v(addr1)=0 v(xra1.a_891_413#)=0 v(xra1.a_1059_315#)={vdd}
-.ic v(addr2)={vdd} v(xra2.a_891_413#)={vdd} v(xra2.a_1059_315#)=0
-.ic v(addr3)=0 v(xra3.a_891_413#)=0 v(xra3.a_1059_315#)={vdd}
-.ic v(we_q)={vdd} v(xrwe.a_891_413#)={vdd} v(xrwe.a_1059_315#)=0
-.ic v(din_q)={vdd} v(xrdin.a_891_413#)={vdd} v(xrdin.a_1059_315#)=0
+.ic v(xtg.go)={latch0*vdd} v(xtg.xreg.a_1108_47)={latch0*vdd} v(xtg.xreg.a_1283_21)={(1-latch0)*vdd}
+.ic v(xtg.xreg.a_543_47)=0 v(xtg.xreg.a_761_289)={vdd}
+.ic v(xcg.a_476_413)=0 v(xcg.a_642_307)={vdd}
+.ic v(addr0)={vdd} v(xra0.a_891_413)={vdd} v(xra0.a_1059_315)=0
+.ic v(addr1)=0 v(xra1.a_891_413)=0 v(xra1.a_1059_315)={vdd}
+.ic v(addr2)={vdd} v(xra2.a_891_413)={vdd} v(xra2.a_1059_315)=0
+.ic v(addr3)=0 v(xra3.a_891_413)=0 v(xra3.a_1059_315)={vdd}
+.ic v(we_q)={vdd} v(xrwe.a_891_413)={vdd} v(xrwe.a_1059_315)=0
+.ic v(din_q)={vdd} v(xrdin.a_891_413)={vdd} v(xrdin.a_1059_315)=0
 
 .save v(clk) v(clk_g) v(clear) v(pre_n) v(wl_en) v(sae) v(wen) v(we_q) v(xtg.go) v(xtg.rst_b)
 .save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11)

@@ -1,4 +1,25 @@
 * timing_gen: self-timed access from the rising edge of clk_g, phases from a delay chain
+
+* One tap of the delay chain: four inverters, the second with a long PMOS and the third with a long
+* NMOS, so a rising input comes out late and a falling one early. The chain then clears in about
+* half the time it takes to run, which keeps the access inside its cycle at ss. Minimum widths
+* hold the energy of a tap near 0.04 pJ a cycle at tt, against 0.06 to 0.08 pJ for a kit
+* clkdlybuf4s cell of the same delay with its layout parasitics.
+.subckt delay_stage a y vdd vss l_slow=0.5
+Xp1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+Xn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+Xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={l_slow} ad=0.109 as=0.109 pd=1.36 ps=1.36
+Xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+Xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+Xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={l_slow} ad=0.109 as=0.109 pd=1.36 ps=1.36
+* output stage sized for a tap load of one kit gate and the next stage
+Xp4 y n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.218 as=0.218 pd=2.2 ps=2.2
+Xn4 y n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+Cw1 n1 vss 0.3f
+Cw2 n2 vss 0.3f
+Cw3 n3 vss 0.3f
+.ends delay_stage
+
 .subckt timing_gen clk_g we_q clear pre_n wl_en sae wen vdd vss
 
 * access latch
@@ -10,34 +31,35 @@ Xreg clk_g vdd rst_b vss vss vdd vdd go sky130_fd_sc_hd__dfrtp_1
 Xrst end clear vss vss vdd vdd rst_b sky130_fd_sc_hd__nor2_1
 
 * replica of the address inverter and low predecode gate, with their loads
+* The inverter and its load stay full size, so go carries an address register's load. The
+* predecode gate and its NOR2 load are at half scale (two inputs for four), the same delay for
+* half the energy, and Xrl5 makes up the gate's lighter inputs on rep_b.
 Xrip rep_b go vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xrin rep_b go vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xrl0p vdd rep_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 Xrl0n vss rep_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
-Xrn0p rep vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
-Xrn1p rep rep_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
-Xrn0n rep vdd rep_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.176 pd=3.10 ps=1.54
-Xrn1n rep_s rep_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.176 as=0.365 pd=1.54 ps=3.10
-* four NOR2 inputs, as on a predecode line
+Xrl5p vdd rep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84
+Xrl5n vss rep_b vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84
+Xrn0p rep vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84
+Xrn1p rep rep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84
+Xrn0n rep vdd rep_s vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.088 pd=1.84 ps=0.91
+Xrn1n rep_s rep_b vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.088 as=0.183 pd=0.91 ps=1.84
+* two NOR2 inputs, half a predecode line
 Xrl1p vdd rep vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xrl2p vdd rep vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xrl3p vdd rep vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xrl4p vdd rep vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xrl1n vss rep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xrl2n vss rep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xrl3n vss rep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xrl4n vss rep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * delay chain taps
 * The read word line opens at t_open and closes once sae is up, the write word line is open from
 * t_open to t_write, which gives about 1 ns at fs_cold for a write flip budgeted at 0.5 ns.
 * Xda after the replica holds the address margin above 0.2 ns and lets the driven bit line reach 0 first.
-Xda rep vss vss vdd vdd t_open sky130_fd_sc_hd__clkdlybuf4s25_1
-Xdr t_open vss vss vdd vdd t_read sky130_fd_sc_hd__clkdlybuf4s25_1
-Xds t_read vss vss vdd vdd t_sense sky130_fd_sc_hd__clkdlybuf4s25_1
-Xdw t_sense vss vss vdd vdd t_write sky130_fd_sc_hd__clkdlybuf4s50_1
-Xde t_write vss vss vdd vdd t_release sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdx t_release vss vss vdd vdd end sky130_fd_sc_hd__clkdlybuf4s15_1
+* Rising delays at tt: 0.20, 0.37, 0.41, 0.42 and 0.14 ns.
+Xda rep t_open vdd vss delay_stage l_slow=0.27
+Xds t_open t_sense vdd vss delay_stage l_slow=0.58
+Xdw t_sense t_write vdd vss delay_stage l_slow=0.64
+Xde t_write t_release vdd vss delay_stage l_slow=0.66
+Xdx t_release end vdd vss delay_stage l_slow=0.15
 
 * tap decode
 Xird we_q vss vss vdd vdd rd sky130_fd_sc_hd__inv_1

@@ -47,9 +47,9 @@ test kit-cells-extracted {every kit cell of the decks and blocks is extracted, a
     compare_cells [named_cells [project_texts]] [extracted_cells [read_file [file join $root signoff sram16x16.toml]]]
 } -result {{} {}}
 
-test kit-cells-found {the decks and blocks name the routed logic's registers and the delay cells} -body {
+test kit-cells-found {the decks and blocks name the routed logic's registers and the access latch} -body {
     set named [named_cells [project_texts]]
-    list [expr {"sky130_fd_sc_hd__dfxtp_1" in $named}] [expr {"sky130_fd_sc_hd__clkdlybuf4s50_1" in $named}]
+    list [expr {"sky130_fd_sc_hd__dfxtp_1" in $named}] [expr {"sky130_fd_sc_hd__dfrtp_1" in $named}]
 } -result {1 1}
 
 test kit-cells-missing {a cell without its entry is missing, an entry without a user is unused} -body {

@@ -13,21 +13,22 @@ proc on {node {steep 5}} {
 }
 
 # Kit cells and devices: the gates switch at mid-supply and drive through 100 ohm, the buffer
-# and the delay cells with a 0.3 ns time constant, and the transistors are switches. The
+# and the delay stages with a 0.3 ns time constant, and the transistors are switches. The
 # word-line drivers rise in 30 ps and fall with the time constant `close`.
 proc kit {{close 30p}} {
     set lines {}
     foreach {cell pins out function} {
         inv_1 a y {1 - [on a]}
         buf_2 a x {[on a]}
-        clkdlybuf4s50_1 a x {[on a]}
         nand3_1 {a b c} y {1 - [on a] * [on b] * [on c]}
         nand2_1 {a b} y {1 - [on a] * [on b]}
     } {
         lappend lines ".subckt sky130_fd_sc_hd__$cell $pins vgnd vnb vpb vpwr $out" \
             "B1 out_s vgnd V = v(vpwr, vgnd) * [subst $function]" "R1 out_s $out 100" \
-            "C1 $out vgnd [expr {$cell in {buf_2 clkdlybuf4s50_1} ? "3p" : "1f"}]" ".ends"
+            "C1 $out vgnd [expr {$cell eq "buf_2" ? "3p" : "1f"}]" ".ends"
     }
+    lappend lines ".subckt delay_stage a y vdd vss l_slow=0.5" \
+        "B1 y_s vss V = v(vdd, vss) * [on a]" "R1 y_s y 100" "C1 y vss 3p" ".ends"
     set fall [expr {0.3 / [string trimright $close p]}]
     lappend lines ".subckt sky130_fd_sc_hd__and2_4 a b vgnd vnb vpb vpwr x" \
         "B1 x_s vgnd V = v(vpwr, vgnd) * [on a] * [on b]" \

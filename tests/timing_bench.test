@@ -33,19 +33,19 @@ proc stand_ins {access} {
     # kit cells pass their input on
     lappend lines \
         ".subckt sky130_fd_sc_hd__dfxtp_1 clk d vgnd vnb vpb vpwr q" \
-        "R1 d q 1k" "R2 a_891_413# vgnd 1meg" "R3 a_1059_315# vgnd 1meg" ".ends" \
+        "R1 d q 1k" "R2 a_891_413 vgnd 1meg" "R3 a_1059_315 vgnd 1meg" ".ends" \
         ".subckt sky130_fd_sc_hd__dlclkp_1 clk gate vgnd vnb vpb vpwr gclk" \
-        "R1 clk gclk 100" "R2 a_476_413# vgnd 1meg" "R3 a_642_307# vgnd 1meg" ".ends" \
+        "R1 clk gclk 100" "R2 a_476_413 vgnd 1meg" "R3 a_642_307 vgnd 1meg" ".ends" \
         ".subckt sky130_fd_sc_hd__buf_4 a vgnd vnb vpb vpwr x" "R1 a x 1k" ".ends" \
         ".subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0" "C1 g s 0.1f" ".ends"
 
     # timing generator
     lappend lines \
-        ".subckt stand_in_reg vss" "R1 a_1108_47# vss 1meg" "R2 a_1283_21# vss 1meg" "R3 a_543_47# vss 1meg" \
-        "R4 a_761_289# vss 1meg" ".ends" \
+        ".subckt stand_in_reg vss" "R1 a_1108_47 vss 1meg" "R2 a_1283_21 vss 1meg" "R3 a_543_47 vss 1meg" \
+        "R4 a_761_289 vss 1meg" ".ends" \
         ".subckt timing_gen clk_g we_q clear pre_n wl_en sae wen vdd vss" \
         "Xreg vss stand_in_reg"
-    foreach node {rep_b rep t_open t_read t_sense t_write t_release end} {
+    foreach node {rep_b rep t_open t_sense t_write t_release end} {
         lappend lines "R$node $node vss 1meg"
     }
     lappend lines \

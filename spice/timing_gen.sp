@@ -54,8 +54,8 @@ Xrl2n vss rep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 * The read word line opens at t_open and closes once sae is up, the write word line is open from
 * t_open to t_write, which gives about 1 ns at fs_cold for a write flip budgeted at 0.5 ns.
 * Xda after the replica holds the address margin above 0.2 ns and lets the driven bit line reach 0 first.
-* Rising delays at tt: 0.20, 0.37, 0.41, 0.42 and 0.14 ns.
-Xda rep t_open vdd vss delay_stage l_slow=0.27
+* Rising delays at tt: 0.22, 0.37, 0.41, 0.42 and 0.14 ns.
+Xda rep t_open vdd vss delay_stage l_slow=0.31
 Xds t_open t_sense vdd vss delay_stage l_slow=0.58
 Xdw t_sense t_write vdd vss delay_stage l_slow=0.64
 Xde t_write t_release vdd vss delay_stage l_slow=0.66
@@ -83,7 +83,9 @@ Xpc pre_n pre_a vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=
 Xpd pre_n pre_a vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * word-line enable
-Xwg t_open read_off_n t_write_n vss vss vdd vdd wl_en_n sky130_fd_sc_hd__nand3_1
+* clear_n holds it off while the generator is cleared. A latch that powers up set starts the
+* chain for the 0.25 ns that the reset takes, and at ss and 105 C that pulse reached t_open.
+Xwg t_open read_off_n t_write_n clear_n vss vss vdd vdd wl_en_n sky130_fd_sc_hd__nand4_1
 Xwp wl_en wl_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xwn wl_en wl_en_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -19,27 +19,27 @@ Pins
    * - clk
      - input
      - clock; inputs are taken on its rising edge
-     - 57.5
+     - 74.9
    * - rst_n
      - input
      - synchronous reset, active low; clears the registers and blocks accesses while low
-     - 54.4
+     - 66.5
    * - ce
      - input
      - chip enable; an access starts on a rising clk edge with ce high
-     - 110.1
+     - 128.5
    * - we
      - input
      - write enable (1 writes din, 0 reads)
-     - 4.4
+     - 4.7
    * - addr0 to addr3
      - input
      - word address
-     - 2.1 to 3.2
+     - 2.5 to 3.5
    * - din0 to din15
      - input
      - write data
-     - 1.7 to 2.3
+     - 2.0 to 2.6
    * - dout0 to dout15
      - output
      - read data, held until the next read
@@ -51,7 +51,8 @@ Pins
 
 The input capacitance of each pin is the charge that its driver delivers in a full swing, divided
 by the swing, taken as the mean of the rising and the falling edge (pins bench, `make pins`, at tt
-on commit 2a2415b, routed interface logic with its extracted wiring). The macro has no input buffers, so each pin goes straight to the gates of the
+on commit f9c126a, routed interface logic with its extracted wiring and every kit cell as the
+extraction of its own layout). The macro has no input buffers, so each pin goes straight to the gates of the
 interface logic and the user's driver charges them. ce is the heaviest because it selects the
 enable multiplexer of every register. clk carries the 23 clock pins of the registers and the
 clock gate and 19 fF of wire to ground, and is charged on every edge whether an access runs or not.

@@ -64,12 +64,16 @@ Sizing
      - NAND2 and NAND3 predecode, NOR2 with a 3 um series PMOS stack, 2/1 and 4/2 driver
      - wl_en to the word line 0.33 ns at ss, budget 0.55 ns (timing bench, sign-off run of 471cf81)
    * - timing_gen
-     - kit flip-flop as access latch, transistor replica of the address inverter and predecoder,
-       kit delay cells for the taps, sae driver 12/6 um behind 5/2.5 um
+     - kit flip-flop as access latch, transistor replica of the address inverter and predecoder
+       (the predecode gate and its load at half scale), five delay stages of four inverters with
+       0.42 um devices, L = 0.27 to 0.66 um in the two middle inverters, sae driver 12/6 um behind
+       5/2.5 um
      - the replica holds wl_en at least 0.40 ns behind the settled address at every corner, least
        at ff (timing bench, sign-off run of 471cf81); 0.458 ns in the whole macro (access bench,
        same run). The sae driver holds sae ahead of the word line's close with the drawn sae
-       line (see Design failures).
+       line (see Design failures). The delay stages give about the rising delays that the kit's
+       clkdlybuf4s cells gave from their plain netlists (0.22, 0.37, 0.41, 0.42 and 0.14 ns at
+       tt, the first a little longer) and clear in about half that time (see Design failures).
 
 The bit line carried 58.9 fF on the extracted column at tt and 59.0 fF at fs_cold, against
 30.6 fF of devices on the schematic, to which the schematic used to add a 10 fF wire estimate
@@ -405,6 +409,51 @@ Design failures
      - The drawn cell's q and qb carry 1.2 and 1.7 fF of wiring that the schematic lacks, and the
        difference between them makes the write of 0 the slower one.
      - The two written cells sit in two extracted columns, so the flip is the drawn cell's.
+   * - Every bench took the kit's standard cells from the kit's plain SPICE netlists, which give
+       no junction areas and none of the cells' own wiring. A clkdlybuf4s25_1 driving another
+       took 0.162 ns there against 0.248 ns from the cell's layout extraction, and the kit's tt
+       Liberty gives 0.217 to 0.250 ns around that case. With the cells extracted, a random write
+       took 6.6434 pJ at tt against 5.6662 pJ (energy bench, extracted column, commit f84b346
+       against the CI run of f01bcac), the model read 1.919 ns against 2.401 ns on the
+       transistors (model_agreement 20.08 %, model bench at tt, commit f84b346), and the
+       access took 8.797 ns at ss against the 8 ns of access_in_cycle (timing bench, ss, commit
+       c59e058).
+     - The model's parameter runs and the transistor read that model_agreement compares it with
+       took the same plain cells, so they agreed while both were about a fifth fast, and the
+       energy bench took them too. signoff simulates a kit cell's layout extraction only where
+       the cell has a [[cell]] entry that asks for it, and a listed parent (timing_gen,
+       sram16x16_ctrl) hides its children's layouts.
+     - Every kit cell that a bench of the macro holds has an entry with parasitics = "c"
+       (tests/kit_cells.test), the decks include the timing generator and the routed logic
+       instead of listing them, and the model bench stops if its netlist lacks an extracted kit
+       cell. The model's parameters come from the same cells, and model_agreement is 1.19 % at
+       tt (model bench, commit c59e058).
+   * - access_in_cycle missed at ss once the kit cells were extracted: 8.797 ns against 8 ns
+       (timing bench, ss, commit c59e058), with the bit-line split at sae 919.9 mV and the driven
+       bit line under vdd/2 for 4.25 ns in a write.
+     - The clkdlybuf4s cells of the delay chain ran about 40% slower with their parasitics, and
+       the chain cleared at the end of the access as slowly as it had run, through the same six
+       cells.
+     - Own delay stages in spice/timing_gen.sp: four inverters, the second with a long PMOS and
+       the third with a long NMOS, so a stage delays a rising edge and passes a falling one in
+       about half the time. Their lengths give the rising delays of the plain kit cells, and one
+       stage replaces the two cells from t_open to t_sense, whose middle tap nothing used.
+       access_in_cycle is 6.049 ns at ss (timing bench, commit f9c126a), and with the
+       half-scale replica the timing generator's supply takes 1.2454 pJ a write at tt against
+       1.4940 pJ (energy_split bench, same commit against f84b346).
+   * - With the new delay stages the timing bench counted an extra access at two crossing
+       corners, ss at 105 C and sf at -40 C (no_extra_access 1, `make crossings
+       CROSSING_BENCHES=timing`, commit f9c126a).
+     - At power-up with the access latch set and clear high, the latch takes about 0.25 ns to
+       reset, and the replica output pulses for that long. The kit delay cell had swallowed the
+       pulse; the first new stage passed it to t_open, and wl_en rose past mid-supply.
+     - The wl_en gate is a NAND4 that also takes clear_n, so no word line can open while the
+       generator is cleared, whatever the chain does. The first stage is a little longer
+       (L = 0.31 um), which also widens the driven bit line's lead over the word line.
+   * - The timing bench stopped on its first .ic line once the kit cells were extracted.
+     - It set the access latch, the clock gate and the registers through inner nodes named as in
+       the kit's plain netlist (a_1108_47#). The extraction names the same nets without the #.
+     - The deck names them without the #.
 
 Missed rows
 -----------
@@ -521,6 +570,84 @@ write energy goal (5.7 pJ at tt)
   the split falls a little more slowly. The read is 58 ps slower at ss and 54 ps slower at fs_cold
   than in the sign-off run of a48125c, part of it from the logic's wiring.
 
+write_energy with the kit cells' parasitics
+  The figures above were made with the kit's cells from their plain netlists. With every kit
+  cell as its layout extraction a random write takes 6.6434 pJ at tt (energy bench, commit f84b346)
+  and the row is missed again. The energy_split bench runs the energy bench's 32 writes and 4 reads
+  with a supply for each block; against the same circuit with the plain kit cells (a one-off
+  configuration without the kit cells' entries, same commit) it gives, in pJ a write:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Supply of
+       - Plain kit cells
+       - Kit cells extracted
+       - After attempt 1
+     * - interface logic
+       - 0.9405
+       - 1.7146
+       - 1.7187
+     * - timing generator, with the pre_n, wen and sae lines that it drives
+       - 1.2747
+       - 1.4940
+       - 1.2454
+     * - row decoder and word lines
+       - 0.4228
+       - 0.4187
+       - 0.4048
+     * - sixteen columns
+       - 3.0282
+       - 3.0138
+       - 3.0165
+     * - total (write_pj)
+       - 5.6662
+       - 6.6411
+       - 6.3854
+
+  So 0.77 pJ of the added energy goes to the interface logic and 0.22 pJ to the timing generator.
+  An ammeter on each instance of the two blocks (a one-off copy of the energy_split deck, first 8
+  writes, same commit) put 1.47 pJ of the logic in its 22 dfxtp_1 flip-flops, 0.15 pJ in the
+  mux2i_1 hold multiplexers, 0.10 pJ in the nor2b_1 reset gates and 0.06 pJ in the clock gate.
+  In the timing generator the six delay cells took 0.43 pJ, the access latch 0.13 pJ, the
+  replica 0.11 pJ, and the pre_n and wen drivers with their lines 0.28 and 0.40 pJ.
+
+  Attempt 1: the delay chain from own stages of four small inverters (one stage fewer) and the
+  replica's predecode gate and load at half scale (see Design failures and Sizing): 6.6411 to
+  6.3854 pJ (energy_split bench, tt, commit f9c126a). The change was needed anyway for
+  access_in_cycle, and it takes back all that the kit cells added to the timing generator. The
+  NAND4 on wl_en that came after it (see Design failures) leaves 6.3907 pJ (same bench, commit
+  337a2ef).
+
+  Attempt 2: one wen-gated foot shared by both pull-down branches of the write driver, which
+  halves the gate width on the wen line. Both branches then hang their din-gated device and a
+  shared node on the bit lines, which the precharge charges on every cycle: the timing generator
+  took 0.075 pJ less and the columns 0.135 pJ more (one-off copy of the energy_split deck with the
+  extracted column edited to the new driver, first 8 writes, commit f84b346). Not taken.
+
+  Attempt 3: two changes of the column, tried on the same one-off deck by editing the extracted
+  column. Holding the sense amplifier's input pair off the bit lines altogether, the most that an
+  input isolation could give, took 0.287 pJ a write off the columns; precharge pull-ups of 0.5 um
+  instead of 1.0 um took 0.080 pJ off the timing generator and the columns. With attempt 1 that
+  leaves about 6.02 pJ, above the limit, for a redraw of the densest block and of the precharge.
+  Not taken.
+
+  What is left is fixed by the cell and the interface. The sixteen bit lines cost
+  16 x 52.1 fF x 1.8^2 = 2.70 pJ a write. The 22 flip-flops are clocked on every edge, and a
+  dfxtp_1 takes 0.042 pJ a cycle for its clock alone (a one-off run of one extracted cell at tt;
+  the kit's tt Liberty gives 0.0405 pJ), 0.92 pJ for the registers before any data moves. Clock
+  gating the registers would move their 22 clock pins (1.8 fF each in the kit's Liberty) and the
+  19 fF of clock wire from the user's clock driver to the macro's supply, about 0.19 pJ a cycle,
+  to save the 0.15 pJ of the hold multiplexers, and loading
+  the registers on every edge regardless of ce would save the same 0.15 pJ but move the registers
+  and the low predecode whenever the bus moves with ce low. The route to the limit is the bit line:
+  the thin column of the next step of the drawn macro aims at 45 fF or less, 0.36 pJ a write
+  less. The row stays in signoff/pending with its best figure, and these three attempts make it a
+  candidate for out of reach until that column is drawn.
+
+write energy goal (5.7 pJ at tt) with the kit cells' parasitics
+  The goal is missed with the row (6.3907 pJ) and stays in signoff/pending.
+
 standby_leakage (stretch, 2 uA at ff)
   Attempt 1: the first write driver, 6.17 uA (leakage bench, ff). Per column at ff, the 16 cells
   drew 2.4 nA, the write driver about 38 nA and the sense amplifier about 350 nA. Attempt 2: hvt
@@ -597,7 +724,7 @@ in the macro. Each read starts from .ic at the release of the precharge, whose p
 copy of the timing generator's 4/2 um output stage. The word line of cell 0 (holding 1) or cell 1
 (holding 0) then opens for a controlled time from a kit and2_4 on the bench supply, loaded with
 40 fF for the other fifteen columns' cells and wiring, and closes before sae. sae comes from a copy
-of the timing generator's path from t_sense (the two delay cells that end sae, the NAND3 and the
+of the timing generator's path from t_sense (the two delay stages that end sae, the NAND3 and the
 three driver stages). It drives the drawn sae line of the column and 15 x 17.76 fF for the other
 columns, each a sense amplifier's sae input (8.26 fF, the charge of a full swing on the schematic
 block at tt) and its drawn sae wiring (9.5 fF, summed from the extraction). The figure is the split v(bl) - v(blb) at sae's 50% point. A read whose word line is above
@@ -1518,3 +1645,52 @@ The sf, 1.62 V, -40 C case is kept as the project row wordline_after_sense_sf_co
 timing deck once more, as the bench timing_cold, at sf_hot's process and supply and at -40 C in
 every sign-off run. A temperature on a row of the timing bench itself would have run that bench at
 -40 C beside every corner it runs at.
+
+With the kit cells extracted and the delay chain built from own stages, the timing bench ran again
+at the seven crossings (signoff sim on benches/crossings.toml, one run a corner, the circuits of
+commit 337a2ef). Every timing row held at every crossing, the first run of the new stages aside,
+which missed no_extra_access at ss_hot and sf_cold (see Design failures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bitline_before_wordline (ns)
+     - release_before_precharge (ns)
+     - wordline_after_sense (ns)
+     - access_in_cycle (ns)
+   * - ss, 105 C, 1.62 V
+     - 0.404
+     - 0.423
+     - 0.680
+     - 5.734
+   * - ff, -40 C, 1.98 V
+     - 0.225
+     - 0.162
+     - 0.318
+     - 2.721
+   * - ff, 105 C, 1.62 V
+     - 0.238
+     - 0.242
+     - 0.483
+     - 3.738
+   * - sf, -40 C, 1.62 V
+     - 0.450
+     - 0.390
+     - 0.635
+     - 5.445
+   * - fs, 105 C, 1.62 V
+     - 0.295
+     - 0.320
+     - 0.575
+     - 4.586
+   * - ss, -40 C, 1.62 V, res and cap low
+     - 0.506
+     - 0.435
+     - 0.702
+     - 6.079
+   * - ff, 105 C, 1.98 V, res and cap high
+     - 0.177
+     - 0.181
+     - 0.364
+     - 2.851

@@ -301,6 +301,12 @@ stands are in the second table.
      - The source reads "array of 16 extracted columns", and the datasheet says what the row
        leaves out.
      - tests/datasheet_rows.test
+   * - R12
+     - Kit cells ran from plain netlists without junctions or wiring: model and reference read
+       agreed, both a fifth fast; write energy read 1 pJ low.
+     - serious
+     - Kit cells extracted everywhere, model remeasured, own fast-clearing delay stages.
+     - model_agreement, access_in_cycle, write_energy (pending), tests/kit_cells.test
 
 .. list-table::
    :header-rows: 1

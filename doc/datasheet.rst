@@ -74,8 +74,8 @@ access is over, and the bit lines are precharged again, well inside the 10 ns cy
 
 While a write holds a bit line low, the fifteen other cells of the column have no pull-down tail
 on that side, and the low node of each floats. The driven bit line stays under vdd/2 for at most
-3.03 ns at ss, 2.14 ns at fs_cold and 1.85 ns at tt (access bench, far column, extracted column,
-clean-clone CI run of commit f01bcac).
+3.15 ns at ss, 2.30 ns at fs_cold and 1.92 ns at tt (access bench, far column, extracted column,
+clean-clone CI run of commit a042cb7).
 The floating node drifts by about a millivolt in that time, and the stretch row hold_low_bitline
 holds the fifteen cells through a bit line held low for 10 ns at ff.
 
@@ -167,22 +167,27 @@ Characteristics
 
 Each row holds at every corner it names. The table gives the worst figure, the corner where it
 was found, and where it comes from. "extracted column" means the whole circuit in ngspice with the
-drawn column as its flat capacitance extraction, and the row decoder, timing generator and routed
-interface logic as schematics of kit cells. "schematic" means the blocks alone as schematics,
+drawn column as its flat capacitance extraction, the row decoder and timing generator as
+schematics, and the routed interface logic with the wiring that the flow extracts. Every kit cell,
+in those blocks and in the benches' drivers and loads, is the capacitance extraction of its own
+layout, with its junction areas and wiring. "schematic" means the blocks alone as schematics,
 "model" the real-number model with the parameters that the model bench measured at that corner, and
 the logic rows come from Icarus (RTL and model) and from OpenROAD and OpenSTA on the routed logic.
-Every figure comes from the clean-clone CI run of commit f01bcac (`.ci/run`, 2026-12-26), whose
-sign-off tables equal those of the run before it on commit a4ada71.
+Every figure comes from the clean-clone CI run of commit a042cb7 (`.ci/run`, 2026-12-26).
 
 .. include:: rows.rst
 
 standby_leakage is the sixteen columns alone (cells, precharge, write drivers and sense amplifiers); the row decoder, timing generator and interface logic are not in it.
 
-Write energy is also held to a project goal of 5.7 pJ at tt, 5% under the specification's limit:
-5.6662 pJ for the mean of 32 seeded random words, and 5.8946 pJ for the costliest word (energy
-bench, extracted column, routed logic with its extracted wiring, same run). A read of a random word
-takes 9.84 pJ at tt (same bench, four reads), most of it in the sixteen sense amplifiers, the sae
-line and a bit-line swing that keeps growing until the word line closes after sae.
+Write energy misses the specification's limit: 6.3903 pJ for the mean of 32 seeded random words
+and 6.6417 pJ for the costliest word (energy bench, extracted column, same run), against 6 pJ and
+the project's goal of 5.7 pJ. The sixteen columns take 3.0 pJ of it, 2.7 pJ of that to charge the
+bit lines, and the interface logic 1.7 pJ, most of that in its 22 flip-flops, which are clocked on
+every edge (`make energy-split` on commit 337a2ef). The row
+stands in signoff/pending; the design notes give the energy of each block and the attempts to
+lower it. A read of a random word takes 10.47 pJ at tt (same bench, four reads), most of it in the
+sixteen sense amplifiers, the sae line and a bit-line swing that keeps growing until the word line
+closes after sae.
 
 Write margins
 -------------
@@ -190,8 +195,8 @@ Write margins
 write_flip and write_pulse_ratio are judged on the worst of 30 mismatch samples, which is about
 2 sigma. The 256 cells of the macro need about 4.5 sigma, so the table gives the mean, the sigma
 and the figure 4.5 sigma toward the limit, from the 30 samples a corner of the clean-clone CI run of
-commit f01bcac (write and write_pulse benches, extracted column). Every figure stays inside its
-limit: a flip of at most 0.41 ns against 1 ns, and a word-line width at least 2.86 times the flip
+commit a042cb7 (write and write_pulse benches, extracted column). Every figure stays inside its
+limit: a flip of at most 0.41 ns against 1 ns, and a word-line width at least 2.92 times the flip
 against 2.
 
 .. include:: write_stats.rst
@@ -205,23 +210,24 @@ from parameters measured at one corner (model/params/ holds the typical ones; th
 writes a file for each corner). Simulate it with ``+params=FILE``. The model bench checks it at
 every corner against a transistor read of its own, of rows and random words that none of the
 parameter runs uses, on read access, bit-line split and write energy. In the CI run of commit
-f01bcac the model's read time agreed with that read within 2.2%, its split within 6.4% and its
-write energy within 7.5% at every corner, and the model read in 3.084 ns at ss against the 5 ns
-limit.
+a042cb7 the model's read time agreed with that read within 1.9%, its split within 6.4% and its
+write energy within 5.8% at every corner, and the model read in 3.526 ns at ss against the 5 ns
+limit. Both sides take every kit cell as the extraction of its layout.
 
 .. image:: plots/model_access.png
 
 Read access at each corner from the model and from the model bench's transistor read (model bench,
 extracted column). The plot was made on commit a48125c, before the model computed its read from
-the split, when it was compared with the read that its sense delays came from.
+the split, when it was compared with the read that its sense delays came from, and with the kit
+cells from their plain netlists, about a fifth faster than their layout extractions.
 
 Curves
 ------
 
 `make plots` remakes every plot on the current circuits; these were made on commit a48125c, before
-the cell's pull-downs and tails were narrowed to 0.5 um and before the read word line was closed by
-sae, so the read plot shows the word line falling just after sae rather than about 0.44 ns after it
-at tt. The read, write and offset plots come from the extracted column, the butterfly from the
+the cell's pull-downs and tails were narrowed to 0.5 um, before the read word line was closed by
+sae and with the kit cells from their plain netlists, so the read plot shows the word line falling
+just after sae rather than about 0.47 ns after it at tt. The read, write and offset plots come from the extracted column, the butterfly from the
 schematic cell. The offset plot predates the offset bench with floating bit lines.
 
 .. image:: plots/read.png

@@ -646,7 +646,9 @@ write_energy with the kit cells' parasitics
   candidate for out of reach until that column is drawn.
 
 write energy goal (5.7 pJ at tt) with the kit cells' parasitics
-  The goal is missed with the row (6.3907 pJ) and stays in signoff/pending.
+  The goal is missed with the row, 6.3903 pJ in the energy bench of the clean-clone CI run of
+  commit a042cb7 (the energy_split bench reads 6.3907 pJ on the same cycles, its supplies being
+  split), and stays in signoff/pending.
 
 standby_leakage (stretch, 2 uA at ff)
   Attempt 1: the first write driver, 6.17 uA (leakage bench, ff). Per column at ff, the 16 cells
@@ -886,14 +888,14 @@ least margin at tt.
 Sign-off run
 ------------
 
-The figures of the README and the datasheet come from the clean-clone CI run of commit f01bcac,
+The figures of the README and the datasheet come from the clean-clone CI run of commit a042cb7,
 2026-12-26, on 8 cores (`.ci/run` in a fresh clone with shared/ beside it and an empty HOME). It
-ran `signoff run signoff/column.toml -j 7` and `signoff run signoff/sram16x16.toml -j 7`, both
-SIGNOFF PASS. Every row was met, signoff/pending is empty, write energy met its 5.7 pJ goal, and
-all four planted faults were caught: the decoder fault by no_stray_row, the timing-generator fault
-by model_read (5.667 ns at ss), the logic fault by logic_reset and the layout fault by LVS. The run
-before it, on commit a4ada71, gave the same sign-off tables but stopped on the goal, whose figure
-was named after the bench rather than the row (see Design failures).
+ran `signoff run signoff/column.toml -j 7`, SIGNOFF PASS, and `signoff run signoff/sram16x16.toml
+-j 7`, SIGNOFF OPEN: every row was met but write_energy (6.3903 pJ at tt), which stands in
+signoff/pending with its 5.7 pJ goal, and all four planted faults were caught, the decoder fault
+by no_stray_row, the timing-generator fault by model_read, the logic fault by logic_reset and the
+layout fault by LVS. The run before it on the plain kit cells, on commit f01bcac, ended SIGNOFF
+PASS on both configurations; its figures stand in the sections above where they are named.
 
 Schematic against extracted
 ---------------------------
@@ -1193,6 +1195,64 @@ CI run of commit f01bcac gave these figures, model against the independent read:
      - 52.6
      - 41.8
 
+With every kit cell as its layout extraction, in the parameter runs and in the independent read
+alike, and with the new delay stages, the clean-clone CI run of commit a042cb7 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model read (ns)
+     - Transistor read (ns)
+     - Read error (%)
+     - Split error (%)
+     - Write energy error (%)
+     - C_bl (fF)
+     - I_read (uA)
+   * - tt
+     - 2.163
+     - 2.159
+     - 1.38
+     - 5.22
+     - 5.72
+     - 52.1
+     - 56.4
+   * - ss
+     - 3.526
+     - 3.510
+     - 1.49
+     - 4.32
+     - 5.72
+     - 52.1
+     - 40.5
+   * - ff
+     - 1.632
+     - 1.630
+     - 1.44
+     - 6.32
+     - 5.64
+     - 52.2
+     - 70.6
+   * - sf_hot
+     - 2.648
+     - 2.643
+     - 1.01
+     - 6.08
+     - 5.80
+     - 51.6
+     - 44.2
+   * - fs_cold
+     - 2.677
+     - 2.669
+     - 1.81
+     - 4.28
+     - 5.77
+     - 52.6
+     - 41.1
+
+Before the parameter runs took the extracted cells too, the model read 1.919 ns at tt against
+2.401 ns on the transistors (20.08 %, commit f84b346); see Design failures.
+
 The rows model_split_agreement and model_energy_agreement hold the split and the write energy
 within 15% as well, because the sense delay grows only with the log of the split: a factor of 2 in
 C_bl moves the typical read by about 10 ps, which model_agreement alone would not see.
@@ -1466,6 +1526,56 @@ taken about 150. The 32-word energy bench and the timing_cold bench added about 
 The budget stays open in signoff/pending. The largest items left are the access bench (whole
 macro at a 50 ps step, 10 minutes a run) and the two faults that rerun the model and timing
 benches at five corners.
+
+The clean-clone CI run of commit a042cb7, with every kit cell extracted and the new delay stages,
+took 165.7 CPU-minutes and 31 min 7 s of wall time, seven runs at once on 8 cores. Its runs, read
+off their files' times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each run
+     - In all
+   * - function, extracted column
+     - 5
+     - 12.2 to 14.0 min
+     - 66.7 min
+   * - access
+     - 5
+     - 2.9 to 4.7 min
+     - 19.1 min
+   * - energy (32 writes and 4 reads)
+     - 1
+     - 7.9 min
+     - 7.9 min
+   * - model
+     - 5
+     - 2.7 to 2.9 min
+     - 14.0 min
+   * - offset
+     - 150
+     - 3 to 11 s
+     - 13.1 min
+   * - write_pulse
+     - 150
+     - 2 to 5 s
+     - 8.0 min
+   * - timing and timing_cold
+     - 6
+     - 1.4 to 1.7 min
+     - 9.3 min
+   * - snm, write, hold, leakage, logic, flow
+     - 364
+     - under 1 min
+     - about 5.4 min
+
+The planted faults took 7.7 minutes of wall time after the rows. The function runs took 66.7
+minutes here against 117.8 minutes in the run of f01bcac. The two circuits differ only in the kit
+cells and the timing generator, so the difference lies mostly in the machine's load at the time,
+which neither run recorded. The run is still over the aim of 160 CPU-minutes and 30 minutes, and the budget stays in
+signoff/pending.
 
 Crossing corners
 ----------------

@@ -25,7 +25,7 @@ model-params: netlists layout
 spice/sram16x16.sp: scripts/top_netlist.tcl
 	tclsh scripts/top_netlist.tcl $@
 
-benches/function.sp benches/access.sp benches/energy.sp benches/energy_split.sp &: scripts/macro_benches.tcl spice/sram16x16.sp
+benches/function.sp benches/access.sp benches/energy.sp benches/energy_split.sp &: scripts/macro_benches.tcl scripts/top_netlist.tcl
 	tclsh scripts/macro_benches.tcl benches
 
 # the column, drawn by its script; Magic writes the .mag cells and the GDS under build/layout

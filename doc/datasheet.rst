@@ -183,7 +183,7 @@ Write energy misses the specification's limit: 6.3903 pJ for the mean of 32 seed
 and 6.6417 pJ for the costliest word (energy bench, extracted column, same run), against 6 pJ and
 the project's goal of 5.7 pJ. The sixteen columns take 3.0 pJ of it, 2.7 pJ of that to charge the
 bit lines, and the interface logic 1.7 pJ, most of that in its 22 flip-flops, which are clocked on
-every edge (`make energy-split` on commit 337a2ef). The row
+every edge (energy_split bench, `make energy-split`, extracted column, commit 337a2ef). The row
 stands in signoff/pending; the design notes give the energy of each block and the attempts to
 lower it. A read of a random word takes 10.47 pJ at tt (same bench, four reads), most of it in the
 sixteen sense amplifiers, the sae line and a bit-line swing that keeps growing until the word line

@@ -73,7 +73,8 @@ Sizing
        same run). The sae driver holds sae ahead of the word line's close with the drawn sae
        line (see Design failures). The delay stages give about the rising delays that the kit's
        clkdlybuf4s cells gave from their plain netlists (0.22, 0.37, 0.41, 0.42 and 0.14 ns at
-       tt, the first a little longer) and clear in about half that time (see Design failures).
+       tt, the first a little longer; a one-off schematic deck of the five stages with a kit gate
+       on each tap, not kept) and clear in about half that time (see Design failures).
 
 The bit line carried 58.9 fF on the extracted column at tt and 59.0 fF at fs_cold, against
 30.6 fF of devices on the schematic, to which the schematic used to add a 10 fF wire estimate
@@ -415,9 +416,10 @@ Design failures
        Liberty gives 0.217 to 0.250 ns around that case. With the cells extracted, a random write
        took 6.6434 pJ at tt against 5.6662 pJ (energy bench, extracted column, commit f84b346
        against the CI run of f01bcac), the model read 1.919 ns against 2.401 ns on the
-       transistors (model_agreement 20.08 %, model bench at tt, commit f84b346), and the
-       access took 8.797 ns at ss against the 8 ns of access_in_cycle (timing bench, ss, commit
-       c59e058).
+       transistors (model_agreement 20.08 %, model against extracted column, model bench at tt, commit
+       f84b346), and the
+       access took 8.797 ns at ss against the 8 ns of access_in_cycle (timing bench, schematic
+       blocks, ss, commit c59e058).
      - The model's parameter runs and the transistor read that model_agreement compares it with
        took the same plain cells, so they agreed while both were about a fifth fast, and the
        energy bench took them too. signoff simulates a kit cell's layout extraction only where
@@ -429,7 +431,7 @@ Design failures
        cell. The model's parameters come from the same cells, and model_agreement is 1.19 % at
        tt (model bench, commit c59e058).
    * - access_in_cycle missed at ss once the kit cells were extracted: 8.797 ns against 8 ns
-       (timing bench, ss, commit c59e058), with the bit-line split at sae 919.9 mV and the driven
+       (timing bench, schematic blocks, ss, commit c59e058), with the bit-line split at sae 919.9 mV and the driven
        bit line under vdd/2 for 4.25 ns in a write.
      - The clkdlybuf4s cells of the delay chain ran about 40% slower with their parasitics, and
        the chain cleared at the end of the access as slowly as it had run, through the same six
@@ -438,12 +440,12 @@ Design failures
        the third with a long NMOS, so a stage delays a rising edge and passes a falling one in
        about half the time. Their lengths give the rising delays of the plain kit cells, and one
        stage replaces the two cells from t_open to t_sense, whose middle tap nothing used.
-       access_in_cycle is 6.049 ns at ss (timing bench, commit f9c126a), and with the
-       half-scale replica the timing generator's supply takes 1.2454 pJ a write at tt against
-       1.4940 pJ (energy_split bench, same commit against f84b346).
+       access_in_cycle is 6.049 ns at ss (timing bench, schematic blocks, commit f9c126a), and
+       with the half-scale replica the timing generator's supply takes 1.2454 pJ a write at tt
+       against 1.4940 pJ (energy_split bench, extracted column, same commit against f84b346).
    * - With the new delay stages the timing bench counted an extra access at two crossing
-       corners, ss at 105 C and sf at -40 C (no_extra_access 1, `make crossings
-       CROSSING_BENCHES=timing`, commit f9c126a).
+       corners, ss at 105 C and sf at -40 C (no_extra_access 1, timing bench, schematic blocks,
+       `make crossings CROSSING_BENCHES=timing`, commit f9c126a).
      - At power-up with the access latch set and clear high, the latch takes about 0.25 ns to
        reset, and the replica output pulses for that long. The kit delay cell had swallowed the
        pulse; the first new stage passed it to t_open, and wl_en rose past mid-supply.
@@ -572,10 +574,12 @@ write energy goal (5.7 pJ at tt)
 
 write_energy with the kit cells' parasitics
   The figures above were made with the kit's cells from their plain netlists. With every kit
-  cell as its layout extraction a random write takes 6.6434 pJ at tt (energy bench, commit f84b346)
+  cell as its layout extraction a random write takes 6.6434 pJ at tt (energy bench, extracted
+  column, commit f84b346)
   and the row is missed again. The energy_split bench runs the energy bench's 32 writes and 4 reads
-  with a supply for each block; against the same circuit with the plain kit cells (a one-off
-  configuration without the kit cells' entries, same commit) it gives, in pJ a write:
+  with a supply for each block; on the extracted column, against the same circuit with the plain
+  kit cells (a one-off configuration without the kit cells' entries, same commit), it gives, in pJ
+  a write:
 
   .. list-table::
      :header-rows: 1
@@ -606,15 +610,16 @@ write_energy with the kit cells' parasitics
        - 6.3854
 
   So 0.77 pJ of the added energy goes to the interface logic and 0.22 pJ to the timing generator.
-  An ammeter on each instance of the two blocks (a one-off copy of the energy_split deck, first 8
-  writes, same commit) put 1.47 pJ of the logic in its 22 dfxtp_1 flip-flops, 0.15 pJ in the
-  mux2i_1 hold multiplexers, 0.10 pJ in the nor2b_1 reset gates and 0.06 pJ in the clock gate.
+  An ammeter on each instance of the two blocks (a one-off copy of the energy_split deck,
+  extracted column, first 8 writes, same commit) put 1.47 pJ of the logic in its 22 dfxtp_1
+  flip-flops, 0.15 pJ in the mux2i_1 hold multiplexers, 0.10 pJ in the nor2b_1 reset gates and
+  0.06 pJ in the clock gate.
   In the timing generator the six delay cells took 0.43 pJ, the access latch 0.13 pJ, the
   replica 0.11 pJ, and the pre_n and wen drivers with their lines 0.28 and 0.40 pJ.
 
   Attempt 1: the delay chain from own stages of four small inverters (one stage fewer) and the
   replica's predecode gate and load at half scale (see Design failures and Sizing): 6.6411 to
-  6.3854 pJ (energy_split bench, tt, commit f9c126a). The change was needed anyway for
+  6.3854 pJ (energy_split bench, extracted column, tt, commit f9c126a). The change was needed anyway for
   access_in_cycle, and it takes back all that the kit cells added to the timing generator. The
   NAND4 on wl_en that came after it (see Design failures) leaves 6.3907 pJ (same bench, commit
   337a2ef).
@@ -1196,7 +1201,8 @@ CI run of commit f01bcac gave these figures, model against the independent read:
      - 41.8
 
 With every kit cell as its layout extraction, in the parameter runs and in the independent read
-alike, and with the new delay stages, the clean-clone CI run of commit a042cb7 gave:
+alike, and with the new delay stages, the clean-clone CI run of commit a042cb7 gave these figures,
+the model against the independent read on the extracted column:
 
 .. list-table::
    :header-rows: 1
@@ -1757,8 +1763,8 @@ every sign-off run. A temperature on a row of the timing bench itself would have
 -40 C beside every corner it runs at.
 
 With the kit cells extracted and the delay chain built from own stages, the timing bench ran again
-at the seven crossings (signoff sim on benches/crossings.toml, one run a corner, the circuits of
-commit 337a2ef). Every timing row held at every crossing, the first run of the new stages aside,
+at the seven crossings (timing bench, schematic blocks with the kit cells extracted, signoff sim on
+benches/crossings.toml, one run a corner, the circuits of commit 337a2ef). Every timing row held at every crossing, the first run of the new stages aside,
 which missed no_extra_access at ss_hot and sf_cold (see Design failures).
 
 .. list-table::

@@ -66,33 +66,7 @@ proc field_bits {cycles name position} {
     return $values
 }
 
-# The top level with one supply for each block, typed from spice/sram16x16.sp
-proc split_top {} {
-    global blocks
-    set handle [open [file join [file dirname [info script]] .. spice sram16x16.sp]]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match "\\* sram16x16:*" $line] || [string match "* Generated*" $line]} {
-            continue
-        } elseif {$line eq ".ends sram16x16"} {
-            set line ".ends sram16x16_split"
-        } elseif {[regexp {^\.subckt sram16x16 (.*) vdd vss$} $line -> ports]} {
-            set line ".subckt sram16x16_split $ports [lmap block $blocks {string cat v$block}] vss"
-        } elseif {[regexp {^(X\S+) (.*) vdd vss (\S+)$} $line -> instance nodes cell]} {
-            set block [dict get {sram16x16_ctrl logic timing_gen timing row_decoder decoder column columns} $cell]
-            set line "$instance $nodes v$block vss $cell"
-        } elseif {[string match ".subckt*" $line] || [string match "X*" $line]} {
-            error "split_top: unexpected line '$line'"
-        }
-        if {[regexp {\mvdd\M} $line]} {
-            error "split_top: vdd left in '$line'"
-        }
-        lappend lines $line
-    }
-    return [join $lines \n]
-}
+source [file join [file dirname [info script]] top_netlist.tcl]
 
 set blocks {logic timing decoder columns}
 
@@ -105,7 +79,11 @@ proc header {out title cycles {split 0}} {
     puts $out ".include \$ROOT/spice/sram16x16_ctrl.sp"
     if {$split} {
         puts $out "\n* the macro's top level with a supply for each block"
-        puts $out [split_top]
+        set supplies {}
+        foreach block $blocks {
+            dict set supplies $block v$block
+        }
+        puts $out [top_netlist sram16x16_split $supplies]
     } else {
         puts $out ".include \$ROOT/spice/sram16x16.sp"
     }

@@ -346,7 +346,10 @@ proc check_blocks {samples} {
     set blocks {logic timing decoder columns}
     check_energy $samples
     set supply [supply $samples]
-    set totals [dict create write [dict create] read [dict create]]
+    set totals [dict create]
+    foreach op {write read} {
+        foreach block $blocks { dict set totals $op $block 0.0 }
+    }
     set counts [dict create]
     foreach words [lines_of $samples block] {
         if {[llength $words] != [expr {2 + [llength $blocks]}]} { fail "block line '$words'" }
@@ -355,8 +358,7 @@ proc check_blocks {samples} {
         dict incr counts $op
         foreach block $blocks charge [lrange $words 2 end] {
             set joules [expr {-$supply * [number $charge "charge of $block"]}]
-            set sum [expr {[dict exists $totals $op $block] ? [dict get $totals $op $block] : 0.0}]
-            dict set totals $op $block [expr {$sum + $joules}]
+            dict set totals $op $block [expr {[dict get $totals $op $block] + $joules}]
         }
     }
     set energies [dict create]

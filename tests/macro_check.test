@@ -301,6 +301,12 @@ test energy-split-known {mean energy of each block's supply, writes and reads ap
         read_logic_pj read_timing_pj read_decoder_pj read_columns_pj write_pj} {figure $output $name}]
 } -result {0 {0.3600 0.3600 0.7200 1.0800 0.2700 0.5400 0.0900 2.7000 2.0000}}
 
+test energy-split-doubled {twice the timing generator's charge gives twice its energy, the rest unchanged} -body {
+    set text [string map {"block 2 write -1e-13 -2e-13" "block 2 write -1e-13 -4e-13" "block 3 write -3e-13 -2e-13" "block 3 write -3e-13 -4e-13"} [block_samples]]
+    lassign [run_check energy_split $text] status output
+    list $status [lmap name {write_logic_pj write_timing_pj write_decoder_pj write_columns_pj} {figure $output $name}]
+} -result {0 {0.3600 0.7200 0.7200 1.0800}}
+
 test energy-split-garbled {a garbled block charge fails} -body {
     lassign [run_check energy_split [string map {"-5e-13" "-5e-1x"} [block_samples]]] status output
     set status

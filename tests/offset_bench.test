@@ -182,4 +182,22 @@ test offset-bench-missing-cell {no sense amplifier or no word-line driver, no of
         [figures [run_offset "$no_driver\n[column_cells]\n[sense_amp 7.1 7.1]"] offset_mv]
 } -result {{no offset_mv} {no offset_mv}}
 
+# The deck copies the timing generator's sae path from t_sense, so its delay stages must be the
+# generator's own.
+proc stage_length {file instance} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^$instance \\S+ \\S+ vdd vss delay_stage l_slow=(\\S+)\$" $text -> length]} {
+        return "no $instance"
+    }
+    return $length
+}
+
+test offset-sae-path-follows {the deck's two stages that end sae are those of the timing generator} -body {
+    set generator [file join $root spice timing_gen.sp]
+    list [expr {[stage_length $deck Xwrite] eq [stage_length $generator Xdw]}] \
+        [expr {[stage_length $deck Xrelease] eq [stage_length $generator Xde]}] [stage_length $deck Xwrite]
+} -result {1 1 0.64}
+
 cleanupTests

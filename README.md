@@ -32,9 +32,9 @@ read through writes, idle cycles and reset.
 The figures come from the clean-clone CI run of commit a042cb7 (`.ci/run`, 2026-12-26). The column
 configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, and all four planted faults were
 caught. Every row is met but write_energy: with every kit cell carrying its junction areas and its
-own wiring, a random word write takes 6.3903 pJ at tt against the specification's 6 pJ. The row
-and its 5.7 pJ goal stand in signoff/pending after three recorded attempts (design notes,
-Missed rows). The table is generated from that run's sign-off tables by scripts/datasheet_rows.tcl.
+own wiring, a random word write takes 6.3903 pJ at tt (energy bench, extracted column) against the
+specification's 6 pJ. The row and its 5.7 pJ goal stand in signoff/pending after three recorded
+attempts (design notes, Missed rows). The table is generated from that run's sign-off tables by scripts/datasheet_rows.tcl.
 "extracted column" means the whole circuit in ngspice with the drawn column as its flat
 capacitance extraction, the row decoder and timing generator as schematics, and the routed
 interface logic with the wiring that the flow extracts. Every kit cell, in those blocks and in the
